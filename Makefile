@@ -1,0 +1,39 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON ?= python3
+
+CELLS := rfnmos_unit input_pair
+SOURCES := $(wildcard zebwire/*.py zebwire/primitives/*.py)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+CONFIGS := signoff/primitives.toml signoff/lna.toml
+
+.PHONY: all check test guardring signoff pending clean
+
+all: $(LAYOUTS)
+
+build/gds/%.gds: $(SOURCES)
+	klayout -zz -r zebwire/build.py -rd cells=$* -rd out=build/gds
+
+# Each step runs even when an earlier one fails, so the pending list is always printed.
+check: all
+	@status=0; \
+	for step in test guardring signoff; do $(MAKE) --no-print-directory $$step || status=1; done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+guardring: $(LAYOUTS)
+	$(PYTHON) -m zebwire.checks.guardring $(foreach c,$(CELLS),build/gds/$(c).gds build/gds/$(c).json)
+
+signoff: $(LAYOUTS)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending, what is not met yet:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+
+def klayout_environment():
+    environment = dict(os.environ)
+    environment["KLAYOUT_PATH"] = str(Path(environment["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout")
+    environment["PYTHONPATH"] = str(ROOT)
+    return environment
+
+
+def run_klayout(code, folder, environment=None):
+    """Run code inside `klayout -zz -r`; its last printed line is JSON and is returned."""
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH")
+    script = Path(folder) / "script.py"
+    script.write_text("import sys\nsys.path.insert(0, %r)\n" % str(ROOT) + code)
+    result = subprocess.run(
+        ["klayout", "-zz", "-r", str(script)],
+        cwd=folder,
+        env=environment or klayout_environment(),
+        capture_output=True,
+        text=True,
+        timeout=600,
+    )
+    lines = [line for line in result.stdout.splitlines() if line.strip()]
+    if result.returncode != 0 or not lines:
+        pytest.fail(f"klayout failed ({result.returncode}):\n{result.stdout}\n{result.stderr}")
+    return json.loads(lines[-1])
+
+
+@pytest.fixture
+def klayout(tmp_path):
+    return lambda code, environment=None: run_klayout(code, tmp_path, environment)

@@ -1,0 +1,46 @@
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT, klayout_environment
+
+FAULTS = ROOT / "tests" / "faults"
+
+
+def build_and_check(folder, patch=None):
+    """Draw input_pair from a copy of the library, with a planted fault if given, and run the check."""
+    shutil.copytree(ROOT / "zebwire", folder / "zebwire", ignore=shutil.ignore_patterns("__pycache__"))
+    if patch is not None:
+        applied = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(patch)],
+                                 capture_output=True, text=True)
+        assert applied.returncode == 0, applied.stdout + applied.stderr
+    environment = klayout_environment()
+    environment["PYTHONPATH"] = str(folder)
+    built = subprocess.run(
+        ["klayout", "-zz", "-r", str(folder / "zebwire" / "build.py"), "-rd", "cells=input_pair",
+         "-rd", f"out={folder / 'gds'}"],
+        cwd=folder, env=environment, capture_output=True, text=True, timeout=600,
+    )
+    assert built.returncode == 0, built.stdout + built.stderr
+    return subprocess.run(
+        [sys.executable, "-m", "zebwire.checks.guardring", str(folder / "gds" / "input_pair.gds"),
+         str(folder / "gds" / "input_pair.json")],
+        cwd=folder, env=environment, capture_output=True, text=True, timeout=600,
+    )
+
+
+def test_clean_input_pair_passes(tmp_path):
+    result = build_and_check(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.strip() == "guardring: input_pair: pass"
+
+
+@pytest.mark.parametrize("fault", ["input_pair_ring_removed", "input_pair_ring_gap"])
+def test_planted_ring_faults_fail(tmp_path, fault):
+    patch = FAULTS / f"{fault}.patch"
+    assert patch.read_text().startswith("# deliberate test bug")
+    result = build_and_check(tmp_path, patch)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "guardring: input_pair: tap ring not closed" in result.stdout

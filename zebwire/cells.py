@@ -1,0 +1,73 @@
+"""Test cells of the primitives, as signed off in signoff/primitives.toml."""
+
+from zebwire import pcell
+from zebwire.geometry import Box, Drawing, snap
+from zebwire.primitives.guardring import guardring
+from zebwire.primitives.rfnmos import rfnmos
+from zebwire.tech import Tech
+
+RING_CLEARANCE = 1.0
+
+
+def rfnmos_unit(layout, tech=None):
+    """A small rfnmosHV: 8 fingers of 5 um at the minimum length."""
+    tech = tech or Tech()
+    cell, built = rfnmos(
+        layout, "rfnmos_unit", w=40.0, l=tech.rule("rfnmosHV_minL"), finger_width=5.0, current_ma=1.0,
+        nets={"G": "g", "S": "s", "D": "d", "B": "vss"}, tech=tech,
+    )
+    return cell, {"cell": "rfnmos_unit", "ring": False, "devices": [built["record"]]}
+
+
+# INPUT PAIR
+M1 = {"w": 480.0, "l": 0.45, "finger_width": 5.0}
+M2 = {"w": 480.0, "l": 0.45, "finger_width": 5.0}
+PAIR_CURRENT_MA = 4.0    # strap rating, above the plan's 2.3 to 3.2 mA for M1
+
+
+def input_pair(layout, tech=None):
+    """M1, the LNA's RF input device, with M2 as its cascode on top, inside a substrate ring.
+
+    M1's drain bus is M2's source bus, so the cascode node never leaves Metal3.
+    """
+    tech = tech or Tech()
+    top = layout.create_cell("input_pair")
+    draw = Drawing(layout, top, tech)
+    lower, m1 = rfnmos(layout, "input_pair_m1", current_ma=PAIR_CURRENT_MA, gate_side="bottom", labels=False,
+                       nets={"G": "g1", "S": "s1", "D": "casc", "B": "vss"}, tech=tech, **M1)
+    upper, m2 = rfnmos(layout, "input_pair_m2", current_ma=PAIR_CURRENT_MA, gate_side="top", labels=False,
+                       nets={"G": "g2", "S": "casc", "D": "d2", "B": "vss"}, tech=tech, **M2)
+
+    # STACK, M2's source bus on M1's drain bus
+    dx = 0.0
+    dy = snap(m1["ports"]["casc"][1].bottom - m2["ports"]["casc"][1].bottom)
+    top.insert(pcell.db.DCellInstArray(lower.cell_index(), pcell.db.DTrans()))
+    top.insert(pcell.db.DCellInstArray(upper.cell_index(), pcell.db.DTrans(pcell.db.DVector(dx, dy))))
+    moved = {net: (layer, box.moved(dx, dy)) for net, (layer, box) in m2["ports"].items()}
+    rows = [m1["rings"], [ring.moved(dx, dy) for ring in m2["rings"]]]
+
+    # GUARD RING
+    content = Box.of(top.dbbox())
+    outer = guardring(layout, top, content.grown(RING_CLEARANCE), tech=tech)
+    width = snap((outer.width - content.width) / 2 - RING_CLEARANCE)
+    for row in rows:
+        first, last = row[0], row[-1]
+        draw.rect("Metal1", Box(outer.left + width, first.bottom, first.left + m1["ring_width"], first.top))
+        draw.rect("Metal1", Box(last.right - m1["ring_width"], last.bottom, outer.right - width, last.top))
+
+    # PORTS at the edges: the RF input side west, the output side east
+    west = {"g1": m1["ports"]["g1"], "s1": m1["ports"]["s1"]}
+    east = {"d2": moved["d2"], "g2": moved["g2"]}
+    for net, (layer, box) in west.items():
+        draw.pin(layer, Box(outer.left, box.bottom, box.left + 1.0, box.top), net)
+        draw.rect(layer, Box(outer.left, box.bottom, box.right, box.top))
+    for net, (layer, box) in east.items():
+        draw.pin(layer, Box(box.right - 1.0, box.bottom, outer.right, box.top), net)
+        draw.rect(layer, Box(box.left, box.bottom, outer.right, box.top))
+    draw.pin("Metal1", Box(outer.left, outer.bottom, outer.right, outer.bottom + width), "vss")
+
+    record = {"cell": "input_pair", "ring": True, "devices": [m1["record"], m2["record"]]}
+    return top, record
+
+
+CELLS = {"rfnmos_unit": rfnmos_unit, "input_pair": input_pair}

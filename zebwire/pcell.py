@@ -1,0 +1,131 @@
+"""SG13_dev PCell instantiation, lengths as strings and counts as integers."""
+
+import re
+
+try:
+    import pya as db
+except ImportError:
+    import klayout.db as db
+
+LIBRARY = "SG13_dev"
+TECHNOLOGY = "sg13g2"
+
+COUNTS = {"ng", "nr_r", "b", "Nx", "Ny"}
+
+HOW_TO_LOAD = (
+    "run the generator inside `klayout -zz -r SCRIPT` with "
+    "KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout, and set the layout's technology_name to sg13g2"
+)
+
+
+class PCellError(Exception):
+    pass
+
+
+def library():
+    lib = db.Library.library_by_name(LIBRARY, TECHNOLOGY)
+    if lib is None:
+        raise PCellError(f"the {LIBRARY} library is not loaded: {HOW_TO_LOAD}")
+    return lib
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.technology_name = TECHNOLOGY
+    layout.dbu = 0.001
+    return layout
+
+
+def microns(text):
+    """'2.5u' -> 2.5; the PCells' own length strings."""
+    match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([munp]?)\s*", str(text))
+    if not match:
+        raise PCellError(f"'{text}' is not a length")
+    scale = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def length(um):
+    """2.5 -> '2.5u', rounded to the 5 nm grid."""
+    nm = round(um * 1000 / 5) * 5
+    return f"{nm / 1000:g}u"
+
+
+def declared(name):
+    decl = library().layout().pcell_declaration(name)
+    if decl is None:
+        raise PCellError(f"{LIBRARY} has no PCell '{name}'")
+    return {p.name: p for p in decl.get_parameters()}
+
+
+def place(layout, name, **params):
+    """The PCell variant as a cell of layout. Every parameter must be one that the PCell declares."""
+    if layout.technology_name != TECHNOLOGY:
+        raise PCellError(f"layout technology is '{layout.technology_name}', not {TECHNOLOGY}")
+    specs = declared(name)
+    for key, value in params.items():
+        if key not in specs:
+            raise PCellError(f"{name} has no parameter '{key}'; it declares {', '.join(specs)}")
+        if key in COUNTS:
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise PCellError(f"{name} {key} = {value!r}: a count must be an integer")
+        elif specs[key].type == db.PCellParameterDeclaration.TypeString and not isinstance(value, str):
+            raise PCellError(f"{name} {key} = {value!r}: give it as a string, such as '2u'")
+    refuse_traps(name, params)
+    cell = layout.create_cell(name, LIBRARY, params)
+    if cell is None:
+        raise PCellError(f"{LIBRARY} did not draw {name} with {params}")
+    return cell
+
+
+# KIT TRAPS
+def refuse_traps(name, params):
+    """Refuse the inputs for which the kit's PCells draw a broken device and go on.
+
+    Each limit below was seen broken by drawing the kit PCell in klayout -zz; a parameter
+    that the caller leaves out takes the PCell's declared default.
+    """
+    specs = declared(name)
+
+    def value(key):
+        return params[key] if key in params else specs[key].default
+
+    if name in MOS:
+        # the MOS PCells draw a finger under 0.3 um that is no multiple of 10 nm without any contact
+        w, ng = value("w"), int(value("ng"))
+        finger = microns(w) / ng
+        nm = round(finger * 1000, 6)
+        if finger < 0.3 and abs(nm / 10 - round(nm / 10)) > 1e-6:
+            raise PCellError(
+                f"{name} w = {w!r} with ng = {ng} is a finger width of {finger:g} um: under 0.3 um "
+                "a finger must be a multiple of 10 nm, or the PCell draws it without contacts"
+            )
+
+    if name in ("rppd", "rsil", "rhigh"):
+        w = microns(value("w"))
+        b = int(value("b")) if "b" in specs else 0
+        ps = microns(value("ps"))
+        # the PCell compares ps floored to the 5 nm grid with Sal_c + Sal_d = 0.4 um
+        ps_grid = (ps / 0.005 + 0.001) // 1 * 0.005
+        if b >= 2 and b % 2 == 0 and ps_grid >= 0.4 - 1e-9:
+            raise PCellError(
+                f"{name} b = {b} (an even number of bends) with ps = {value('ps')!r} ({ps:g} um): "
+                "with an even b of 2 or more, ps must be under 0.4 um, or the PCell draws a broken "
+                "device (rppd: no body and one contact; rhigh: bends without SalBlock)"
+            )
+        segments = int(value("NumberOfSegments"))
+        if segments >= 2:
+            if name == "rppd":
+                w = max(w, 0.5)  # rppd draws a body under rppd_minW = 0.5 um at 0.5 um
+            width = (b + 1) * w + b * ps
+            spacing = microns(value("SegmentSpacing"))
+            if abs(spacing) <= width + 1e-6:
+                raise PCellError(
+                    f"{name} SegmentSpacing = {value('SegmentSpacing')!r} ({spacing:g} um) with "
+                    f"NumberOfSegments = {segments}: each segment is {width:g} um wide "
+                    "((b+1)*w + b*ps), so SegmentSpacing must be more than "
+                    f"{width:g} um, or the segments' poly overlaps"
+                )
+
+
+MOS = {"nmos", "pmos", "nmosHV", "pmosHV", "rfnmos", "rfpmos", "rfnmosHV", "rfpmosHV"}

@@ -1,0 +1,252 @@
+"""Layers, rules, sheet resistances and current densities read from the kit's own files."""
+
+import json
+import math
+import os
+import re
+from functools import cached_property
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+# KIT FILES, relative to the kit's root
+FILES = {
+    "layers": "libs.tech/klayout/tech/sg13g2.lyp",
+    "rules": "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json",
+    "itf": "libs.tech/parasitics/itf/sg13g2_typ.itf",
+    "lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
+}
+
+
+class KitError(Exception):
+    """A kit file that is missing, unknown or cannot be read."""
+
+    def __init__(self, path, message, line=None):
+        self.path = Path(path)
+        self.line = line
+        where = f"{path}:{line}" if line is not None else f"{path}"
+        super().__init__(f"{where}: {message}")
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("$PDK_ROOT", "PDK_ROOT is not set")
+    return Path(root)
+
+
+# a plain decimal number; float() alone would also take 'nan', 'inf' and '1_0'
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+def _number(text, path, line, what):
+    if not NUMBER.fullmatch(text):
+        raise KitError(path, f"{what}: '{text}' is not a number", line)
+    return float(text)
+
+
+def _read_lines(path):
+    try:
+        return Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise KitError(path, "kit file is missing") from None
+
+
+class Tech:
+    """One kit's numbers. Every value comes from a file of the kit, never a default."""
+
+    def __init__(self, kit=KIT, root=None):
+        self.kit = kit
+        self.root = Path(root) if root is not None else pdk_root() / kit
+        if kit != KIT:
+            raise KitError(self.root, f"unknown kit '{kit}': Zebwire reads only {KIT}")
+        if not self.root.is_dir():
+            raise KitError(self.root, f"kit '{kit}' is not installed")
+
+    def path(self, key):
+        return self.root / FILES[key]
+
+    # LAYERS
+    @cached_property
+    def layers(self):
+        """'Metal1.drawing' -> (8, 0), from the kit's KLayout layer properties."""
+        path = self.path("layers")
+        table = {}
+        name = None
+        for number, text in enumerate(_read_lines(path), 1):
+            if re.search(r"<properties>", text):
+                name = None
+                continue
+            match = re.search(r"<name>(.*)</name>", text)
+            if match:
+                name = match.group(1).strip()
+                continue
+            match = re.search(r"<source>(.*)</source>", text)
+            if match:
+                source = match.group(1).strip()
+                pair = re.fullmatch(r"(\d+)/(\d+)(@\d+)?", source)
+                if not pair:
+                    raise KitError(path, f"layer source '{source}' is not LAYER/DATATYPE", number)
+                if name is None:
+                    raise KitError(path, f"layer source '{source}' has no name before it", number)
+                layer = (int(pair.group(1)), int(pair.group(2)))
+                if table.get(name, layer) != layer:
+                    raise KitError(path, f"layer {name} is {table[name]} and {layer}", number)
+                table[name] = layer
+                name = None
+        if not table:
+            raise KitError(path, "no layers found")
+        return table
+
+    def layer(self, name, purpose="drawing"):
+        key = f"{name}.{purpose}"
+        if key not in self.layers:
+            raise KitError(self.path("layers"), f"no layer {key}")
+        return self.layers[key]
+
+    # DESIGN RULES
+    @cached_property
+    def rules(self):
+        """Rule values and device limits of the PCell library's technology file."""
+        path = self.path("rules")
+        try:
+            text = path.read_text()
+        except FileNotFoundError:
+            raise KitError(path, "kit file is missing") from None
+        try:
+            data = json.loads(text, object_pairs_hook=self._no_repeats)
+        except json.JSONDecodeError as error:
+            raise KitError(path, f"not JSON: {error.msg}", error.lineno) from None
+        params = data.get("techParams")
+        if not isinstance(params, dict) or not params:
+            raise KitError(path, "no techParams table")
+        return params
+
+    def rule(self, key):
+        """A rule in um, or a device limit such as rfnmosHV_maxNG, as a number."""
+        path = self.path("rules")
+        if key not in self.rules:
+            raise KitError(path, f"no rule {key}")
+        value = self.rules[key]
+        line = self._json_line(key)
+        if isinstance(value, bool):
+            raise KitError(path, f"rule {key} is not a number", line)
+        if isinstance(value, (int, float)):
+            if not math.isfinite(value):
+                raise KitError(path, f"rule {key}: {value} is not a number", line)
+            return float(value)
+        match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([munp]?)\s*", str(value))
+        if not match:
+            raise KitError(path, f"rule {key}: '{value}' is not a number", line)
+        scale = {"": 1.0, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}[match.group(2)]
+        return _number(match.group(1), path, line, f"rule {key}") * scale
+
+    def _no_repeats(self, pairs):
+        """A JSON object whose keys are each given once, or twice with the same value."""
+        table = {}
+        for key, value in pairs:
+            if key in table and table[key] != value:
+                path = self.path("rules")
+                lines = [n for n, text in enumerate(_read_lines(path), 1) if f'"{key}"' in text]
+                raise KitError(path, f"{key} is given twice, with other values", lines[1] if len(lines) > 1 else None)
+            table[key] = value
+        return table
+
+    def _json_line(self, key):
+        for number, text in enumerate(_read_lines(self.path("rules")), 1):
+            if f'"{key}"' in text:
+                return number
+        return None
+
+    # PARASITICS
+    @cached_property
+    def itf(self):
+        """CONDUCTOR, DIELECTRIC and VIA entries of the ITF file, each a dict of numbers."""
+        path = self.path("itf")
+        table = {"CONDUCTOR": {}, "DIELECTRIC": {}, "VIA": {}}
+        for number, text in enumerate(_read_lines(path), 1):
+            body = text.split("$", 1)[0].strip()
+            if not body or body.startswith("TECHNOLOGY"):
+                continue
+            match = re.fullmatch(r"(CONDUCTOR|DIELECTRIC|VIA)\s+(\w+)\s*\{(.*)\}", body)
+            if not match:
+                raise KitError(path, f"cannot read '{body}'", number)
+            kind, name, fields = match.groups()
+            values = {}
+            for field in fields.split():
+                pair = field.split("=", 1)
+                if len(pair) != 2 or not pair[1]:
+                    raise KitError(path, f"{name}: cannot read '{field}'", number)
+                key, value = pair
+                if key in values:
+                    raise KitError(path, f"{name}: {key} is given twice", number)
+                if key in ("FROM", "TO", "LAYER_TYPE"):
+                    values[key] = value
+                else:
+                    values[key] = _number(value, path, number, f"{name} {key}")
+            earlier = table[kind].get(name)
+            if earlier is not None and {k: v for k, v in earlier.items() if k != "line"} != values:
+                raise KitError(path, f"{kind} {name} is given again, with other values", number)
+            values["line"] = number
+            table[kind].setdefault(name, values)
+        if not table["CONDUCTOR"]:
+            raise KitError(path, "no CONDUCTOR entries")
+        return table
+
+    def _itf_value(self, kind, name, key):
+        path = self.path("itf")
+        entry = self.itf[kind].get(name)
+        if entry is None:
+            raise KitError(path, f"no {kind} {name}")
+        if key not in entry:
+            raise KitError(path, f"{kind} {name} has no {key}", entry["line"])
+        return entry[key]
+
+    def sheet_resistance(self, conductor):
+        """Ohm per square."""
+        return self._itf_value("CONDUCTOR", conductor, "RPSQ")
+
+    def thickness(self, name):
+        """um, of a conductor or a dielectric."""
+        kind = "CONDUCTOR" if name in self.itf["CONDUCTOR"] else "DIELECTRIC"
+        return self._itf_value(kind, name, "THICKNESS")
+
+    def permittivity(self, dielectric):
+        return self._itf_value("DIELECTRIC", dielectric, "ER")
+
+    def via_resistance(self, via):
+        """Ohm per cut."""
+        return self._itf_value("VIA", via, "RPV")
+
+    # CURRENT DENSITY
+    @cached_property
+    def current_densities(self):
+        """DCCURRENTDENSITY AVERAGE of each layer of the tech LEF: mA/um for wires, mA per cut for vias."""
+        path = self.path("lef")
+        table = {}
+        layer = None
+        for number, text in enumerate(_read_lines(path), 1):
+            body = text.split("#", 1)[0].strip()
+            match = re.fullmatch(r"LAYER\s+(\S+)", body)
+            if match:
+                layer = match.group(1)
+                continue
+            if body.startswith("END") and layer and body.split()[1:2] == [layer]:
+                layer = None
+                continue
+            if body.startswith("DCCURRENTDENSITY"):
+                match = re.fullmatch(r"DCCURRENTDENSITY\s+AVERAGE\s+(\S+)\s*;", body)
+                if not match or layer is None:
+                    raise KitError(path, f"cannot read '{body}'", number)
+                density = _number(match.group(1), path, number, f"{layer} DCCURRENTDENSITY")
+                if table.get(layer, density) != density:
+                    raise KitError(path, f"{layer} has a second DCCURRENTDENSITY", number)
+                table[layer] = density
+        if not table:
+            raise KitError(path, "no DCCURRENTDENSITY entries")
+        return table
+
+    def current_density(self, layer):
+        if layer not in self.current_densities:
+            raise KitError(self.path("lef"), f"layer {layer} has no DCCURRENTDENSITY")
+        return self.current_densities[layer]
