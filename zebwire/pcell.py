@@ -100,32 +100,52 @@ def refuse_traps(name, params):
                 f"{name} w = {w!r} with ng = {ng} is a finger width of {finger:g} um: under 0.3 um "
                 "a finger must be a multiple of 10 nm, or the PCell draws it without contacts"
             )
+        if name.startswith("rf") and finger < RF_FINGER - 1e-9:
+            raise PCellError(
+                f"{name} w = {w!r} with ng = {ng} is a finger width of {finger:g} um: the RF PCells "
+                f"draw a finger under {RF_FINGER:g} um without source and drain contacts"
+            )
 
     if name in ("rppd", "rsil", "rhigh"):
         w = microns(value("w"))
         b = int(value("b")) if "b" in specs else 0
         ps = microns(value("ps"))
-        # the PCell compares ps floored to the 5 nm grid with Sal_c + Sal_d = 0.4 um
+        # rppd and rhigh compare ps, floored to the 5 nm grid, with Sal_c + Sal_d = 0.4 um
         ps_grid = (ps / 0.005 + 0.001) // 1 * 0.005
         if b >= 2 and b % 2 == 0 and ps_grid >= 0.4 - 1e-9:
+            broken = {"rppd": "no resistor body and no second contact", "rhigh": "bends without SalBlock"}
             raise PCellError(
-                f"{name} b = {b} (an even number of bends) with ps = {value('ps')!r} ({ps:g} um): "
-                "with an even b of 2 or more, ps must be under 0.4 um, or the PCell draws a broken "
-                "device (rppd: no body and one contact; rhigh: bends without SalBlock)"
+                f"{name} b = {b} with ps = {value('ps')!r} ({ps:g} um): with an even b of 2 or more, "
+                f"ps must be under 0.4 um, or the PCell draws {broken[name]}"
             )
         segments = int(value("NumberOfSegments"))
         if segments >= 2:
             if name == "rppd":
-                w = max(w, 0.5)  # rppd draws a body under rppd_minW = 0.5 um at 0.5 um
+                w = max(w, 0.5)  # rppd widens a body under rppd_minW = 0.5 um to 0.5 um
             width = (b + 1) * w + b * ps
             spacing = microns(value("SegmentSpacing"))
             if abs(spacing) <= width + 1e-6:
+                formula = "(b+1)*w + b*ps" if "b" in specs else "w"
                 raise PCellError(
                     f"{name} SegmentSpacing = {value('SegmentSpacing')!r} ({spacing:g} um) with "
-                    f"NumberOfSegments = {segments}: each segment is {width:g} um wide "
-                    "((b+1)*w + b*ps), so SegmentSpacing must be more than "
-                    f"{width:g} um, or the segments' poly overlaps"
+                    f"NumberOfSegments = {segments}: a segment is {width:g} um wide ({formula}), so "
+                    f"SegmentSpacing must be more than {width:g} um (or less than -{width:g} um), "
+                    "or the segments' poly overlaps"
+                )
+
+        if name == "rppd" and b >= 2:
+            # rppd stops part-way through its pSD notch fill here and leaves no label
+            if 0.36 + 1e-9 < ps_grid < 0.67 - 1e-9:
+                raise PCellError(
+                    f"rppd b = {b} with ps = {value('ps')!r} ({ps:g} um): with b of 2 or more, ps must "
+                    "be at most 0.36 um or at least 0.67 um, or the PCell stops before its pSD fill"
+                )
+            if segments >= 2:
+                raise PCellError(
+                    f"rppd NumberOfSegments = {segments} with b = {b}: the PCell draws each further "
+                    "segment shorter than the one before when b is 2 or more, so use one segment"
                 )
 
 
 MOS = {"nmos", "pmos", "nmosHV", "pmosHV", "rfnmos", "rfpmos", "rfnmosHV", "rfpmosHV"}
+RF_FINGER = 0.36   # um, the least RF MOS finger that gets contacts

@@ -1,0 +1,78 @@
+Layout primitives
+=================
+
+rfnmos
+------
+
+``zebwire.primitives.rfnmos.rfnmos`` builds an RF HV NMOS of any total width from rfnmosHV
+PCells. The width is cut into fingers of the requested width and the fingers are spread as
+evenly as they go over the fewest instances that keep each one within the kit's 40-finger
+limit. The instances are abutted on their thick-oxide boxes, and their own tie rings are bridged
+on Metal1.
+
+The PCell leaves every source and drain stripe on its own Metal2 bar, so the straps are what
+make one device out of the fingers:
+
+- The even stripes (sources) get Via2 cuts on their left half and the odd stripes (drains) on
+  their right half. A vertical Metal3 bar over each half joins them, the source bar running down
+  to a source bus below the row and the drain bar up to a drain bus above it.
+- Both gate contact columns of every instance get a Via1 column and a Metal2 strap, which runs
+  to a Metal2 gate bus below the source bus, or above the drain bus with ``gate_side="top"``.
+- Buses are sized for the whole DC current and each bar for its instance's share, from the
+  DCCURRENTDENSITY of the kit's tech LEF. Each stripe is held to the current of its fingers (one
+  finger at the ends, two inside) and each stripe's cuts to the same current. A current that a
+  strap cannot carry, or a bar that does not fit beside the other on the stripe, is an error that
+  names the net.
+
+With 5 um fingers the PCell's Metal2 stripe is 0.2 um wide and carries 0.4 mA, which limits an
+8-finger instance to 1.6 mA. The Metal3 bars on a 4.9 um stripe can each be 2.15 um wide, which
+limits one instance to 4.3 mA. The tests hold both limits just inside and just past.
+
+The kit's extraction gives one sg13_hv_nmos per finger (ng 1, rfmode 1, pre_layout 0), and
+``signoff`` merges the parallel fingers before it compares them with the schematic's single
+device. In ``signoff run signoff/primitives.toml`` (signoff 1.6c, 2026-12-23) input_pair
+extracted 192 devices that matched its two schematic devices.
+
+guardring
+---------
+
+``zebwire.primitives.guardring.guardring`` draws a closed ptap1 ring with its inner edge on a
+given box. The bottom and top pieces run the full width and the side pieces abut them, so the
+diffusion is one closed ring, and a Metal1 ring over all four pieces is the strap. The PCell
+centres its contacts in each piece, so the contacts of abutting pieces stay at least the contact
+space apart.
+
+``zebwire.checks.guardring`` judges every cell whose record asks for a ring. It passes when one
+merged p+ tap polygon (Activ and pSD outside NWell) has one hole that holds every device channel
+(Activ and GatPoly) and touches none of them, and the Metal1 over that polygon closes in the
+same way. The Metal1 is judged only over the tap ring because the bridges to the PCells' own tie
+rings split any hole of the merged Metal1. One hole must hold every channel, so the small rings
+that the rfnmosHV PCell draws around each instance never pass for the block's ring.
+
+Its planted cases on input_pair are patches in tests/faults/: the ring removed, and the left side
+stopped 2 um short of the bottom side. Both must fail, and the clean cell must pass. They run in
+the unit tests and as ``[[fault]]`` entries of signoff/primitives.toml.
+
+Test cells
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - ports
+     - area (um²)
+   * - rfnmos_unit
+     - one rfnmosHV, 8 fingers of 5 um at 0.45 um, straps rated 1 mA
+     - g, s, d, vss
+     - 115.2
+   * - input_pair
+     - M1 and M2, each 96 fingers of 5 um at 0.45 um in three instances, straps rated 4 mA,
+       M1's drain bus shared with M2's source bus
+     - g1 and s1 on the west edge, d2 and g2 on the east edge, vss on the ring
+     - 2048.8
+
+The areas and the wiring (input_pair 405.8 fF and 541 resistors, rfnmos_unit 21.0 fF and 42
+resistors, with ``parasitics = "rc"``) are from ``signoff run signoff/primitives.toml`` (signoff
+1.6c, 2026-12-23). M1 is the plan's starting size and will be resized by the sizing code.

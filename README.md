@@ -1,0 +1,32 @@
+# Zebwire
+
+Zebwire is a Python library on klayout.db that draws our SG13G2 RF layout primitives and the blocks built from them. Every transistor, resistor, capacitor and spiral is an SG13_dev PCell of the IHP kit placed by Zebwire, and the generators add the straps, rings, pins and device records that verification needs. The first block is an inductively degenerated cascode LNA for 880 to 915 MHz in the 3.3 V devices. A stepped attenuator, a VGA and a PA driver follow.
+
+## Use
+
+    make          # builds every layout and netlist into build/
+    make check    # runs the unit tests, our own layout checks and sign-off, then prints signoff/pending
+
+`make check` needs the IHP kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen and ngspice on PATH, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off tool that the project needs. `.ci/run` installs the Python packages and runs `make check`.
+
+Sign-off is `signoff run signoff/primitives.toml` and `signoff run signoff/lna.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and such a design is not signed off.
+
+## What is built
+
+| cell | what it is | sign-off |
+|---|---|---|
+| rfnmos_unit | rfnmosHV, 8 fingers of 5 um at 0.45 um, strapped into one device | signoff/primitives.toml |
+| input_pair | the LNA's input device M1 (96 fingers of 5 um) with its cascode M2 on top, inside a ptap1 guard ring | signoff/primitives.toml |
+| lna | not drawn yet | signoff/lna.toml |
+
+The schematics in schematic/ are hand-written SPICE with kit device names only. Everything that is not built or not met yet is a row of signoff/pending.
+
+## Layout
+
+- `zebwire/tech.py` reads layers, rules, sheet resistances and current densities from the kit's own files.
+- `zebwire/pcell.py` places SG13_dev PCells inside `klayout -zz -r` and refuses undeclared parameters and the inputs for which the kit's PCells draw broken devices.
+- `zebwire/primitives/` holds the primitives, each a function that returns a cell and a record of its devices.
+- `zebwire/checks/guardring.py` is our own check that a primitive that asks for a guard ring has a closed one.
+- `zebwire/cells.py` draws the test cells, and `zebwire/build.py` writes them with their records into build/gds/.
+
+Design notes are in doc/.
