@@ -29,7 +29,10 @@ guardring: $(LAYOUTS)
 	$(PYTHON) -m zebwire.checks.guardring $(foreach c,$(CELLS),build/gds/$(c).gds build/gds/$(c).json)
 
 signoff: $(LAYOUTS)
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do \
+	    start=$$(date +%s); signoff run $$config || status=1; \
+	    echo "make: signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending, what is not met yet:"

@@ -1,5 +1,3 @@
-"""The guard ring check on small layouts drawn here, with klayout.db and no PCells."""
-
 import json
 import os
 import subprocess

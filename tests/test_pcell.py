@@ -1,5 +1,3 @@
-"""zebwire.pcell: what place() refuses, and what it lets the kit draw."""
-
 import pytest
 
 from conftest import klayout_environment, run_klayout

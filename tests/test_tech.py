@@ -1,5 +1,3 @@
-"""zebwire.tech against a hand read of the kit's files, and against garbled copies of them."""
-
 import shutil
 from pathlib import Path
 

@@ -1,8 +1,3 @@
-"""Draw test cells into GDS with their device records; runs inside klayout -zz -r.
-
-    klayout -zz -r zebwire/build.py -rd cells=rfnmos_unit,input_pair -rd out=build/gds
-"""
-
 import json
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Test cells of the primitives, as signed off in signoff/primitives.toml."""
-
 from zebwire import pcell
 from zebwire.geometry import Box, Drawing, snap
 from zebwire.primitives.guardring import guardring

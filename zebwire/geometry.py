@@ -1,5 +1,3 @@
-"""Boxes, via arrays, labels and pins on klayout.db, in microns on the kit's 5 nm grid."""
-
 import math
 
 try:

@@ -1,5 +1,3 @@
-"""SG13_dev PCell instantiation, lengths as strings and counts as integers."""
-
 import re
 
 try:

@@ -1,5 +1,3 @@
-"""Layers, rules, sheet resistances and current densities read from the kit's own files."""
-
 import json
 import math
 import os

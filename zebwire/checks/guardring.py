@@ -1,8 +1,3 @@
-"""Own guard-ring check: a closed p+ tap ring, strapped on Metal1, around every device channel.
-
-    python3 -m zebwire.checks.guardring GDS RECORD_JSON [GDS RECORD_JSON ...]
-"""
-
 import json
 import sys
 from pathlib import Path

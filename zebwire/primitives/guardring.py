@@ -1,5 +1,3 @@
-"""Closed ptap1 substrate ring on Metal1 around a box."""
-
 from zebwire import pcell
 from zebwire.geometry import Box, Drawing, snap
 from zebwire.tech import Tech

@@ -1,5 +1,3 @@
-"""Multi-finger RF HV NMOS from rfnmosHV PCells, strapped into one device."""
-
 import math
 
 from zebwire import pcell
