@@ -12,8 +12,12 @@ CONFIGS := signoff/primitives.toml signoff/lna.toml
 
 all: $(LAYOUTS)
 
+# The kit's PCell library writes its preprocessed modules into TMPDIR under fixed names and
+# deletes them after loading, so KLayout runs that start together need a TMPDIR each.
 build/gds/%.gds: $(SOURCES)
-	klayout -zz -r zebwire/build.py -rd cells=$* -rd out=build/gds
+	@folder=$$(mktemp -d); \
+	TMPDIR=$$folder klayout -zz -r zebwire/build.py -rd cells=$* -rd out=build/gds; \
+	status=$$?; rm -rf $$folder; exit $$status
 
 # Each step runs even when an earlier one fails, so the pending list is always printed.
 check: all

@@ -18,6 +18,14 @@ def klayout_environment():
     return environment
 
 
+def private_tmpdir(environment, folder):
+    """The kit's PCell library writes fixed-name files into TMPDIR, so parallel runs need their own."""
+    tmp = Path(folder) / "tmp"
+    tmp.mkdir(exist_ok=True)
+    environment["TMPDIR"] = str(tmp)
+    return environment
+
+
 def run_klayout(code, folder, environment=None):
     """Run code inside `klayout -zz -r`; its last printed line is JSON and is returned."""
     if shutil.which("klayout") is None:
@@ -27,7 +35,7 @@ def run_klayout(code, folder, environment=None):
     result = subprocess.run(
         ["klayout", "-zz", "-r", str(script)],
         cwd=folder,
-        env=environment or klayout_environment(),
+        env=private_tmpdir(environment or klayout_environment(), folder),
         capture_output=True,
         text=True,
         timeout=600,

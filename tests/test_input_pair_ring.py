@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, klayout_environment
+from conftest import ROOT, klayout_environment, private_tmpdir
 
 FAULTS = ROOT / "tests" / "faults"
 
@@ -16,7 +16,7 @@ def build_and_check(folder, patch=None):
         applied = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(patch)],
                                  capture_output=True, text=True)
         assert applied.returncode == 0, applied.stdout + applied.stderr
-    environment = klayout_environment()
+    environment = private_tmpdir(klayout_environment(), folder)
     environment["PYTHONPATH"] = str(folder)
     built = subprocess.run(
         ["klayout", "-zz", "-r", str(folder / "zebwire" / "build.py"), "-rd", "cells=input_pair",
