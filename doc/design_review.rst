@@ -134,9 +134,9 @@ issue that will build each test or run.
        is set from the measured time of one amplitude. The CI table holds
        measured times only.
      - A whole CI run pinned to 2 cores and timed, once the LNA is laid out,
-       by a later issue (CI timing on 2 cores). The first measured point of
-       the CI table is written by the issue "First central cells through
-       sign-off".
+       by a later issue (CI timing on 2 cores). The first measured points,
+       of the primitives alone on 8 cores and pinned to 2, are in the note
+       CI run times.
    * - DR10
      - One turn of w 4 µm and d 240 µm gives 0.65 nH by modified Wheeler and
        0.81 nH by current sheet, a 19.5 % gap against the 10 % formula row.

@@ -1,5 +1,7 @@
 import re
 
+from zebwire.tech import Tech
+
 try:
     import pya as db
 except ImportError:
@@ -108,18 +110,20 @@ def refuse_traps(name, params):
         w = microns(value("w"))
         b = int(value("b")) if "b" in specs else 0
         ps = microns(value("ps"))
-        # rppd and rhigh compare ps, floored to the 5 nm grid, with Sal_c + Sal_d = 0.4 um
+        # rppd and rhigh compare ps, floored to the 5 nm grid, with Sal_c + Sal_d
+        rules = Tech()
+        bend_space = rules.rule("Sal_c") + rules.rule("Sal_d")
         ps_grid = (ps / 0.005 + 0.001) // 1 * 0.005
-        if b >= 2 and b % 2 == 0 and ps_grid >= 0.4 - 1e-9:
+        if b >= 2 and b % 2 == 0 and ps_grid >= bend_space - 1e-9:
             broken = {"rppd": "no resistor body and no second contact", "rhigh": "bends without SalBlock"}
             raise PCellError(
                 f"{name} b = {b} with ps = {value('ps')!r} ({ps:g} um): with an even b of 2 or more, "
-                f"ps must be under 0.4 um, or the PCell draws {broken[name]}"
+                f"ps must be under {bend_space:g} um, or the PCell draws {broken[name]}"
             )
         segments = int(value("NumberOfSegments"))
         if segments >= 2:
             if name == "rppd":
-                w = max(w, 0.5)  # rppd widens a body under rppd_minW = 0.5 um to 0.5 um
+                w = max(w, rules.rule("rppd_minW"))  # rppd widens a narrower body to its minimum
             width = (b + 1) * w + b * ps
             spacing = microns(value("SegmentSpacing"))
             if abs(spacing) <= width + 1e-6:

@@ -7,9 +7,7 @@ from zebwire.tech import Tech
 PCELL = "rfnmosHV"
 MODEL = "sg13_hv_nmos"
 
-SPACE = 0.6        # between straps and buses on one layer, the wide-metal space
 BAR_MIN = 1.0      # source and drain bars, and every bus
-GATE_STRAP = 0.2   # Metal2 over the PCell's gate contact column
 GATE_BUS = 0.5
 
 
@@ -80,6 +78,10 @@ def rfnmos(layout, name, w, l, finger_width, current_ma, nets=None, gate_side="b
 
     cell = layout.create_cell(name)
     draw = Drawing(layout, cell, tech)
+    space = tech.rule("Mn_f")           # wide-metal space, kept between every strap and bus
+    gate_strap = tech.rule("Mn_a")      # narrowest Metal2, to clear the stripes beside the gate column
+    side_enclosure = tech.rule("Vn_c")
+    end_enclosure = tech.rule("Vn_c1")
     counts = split(fingers, most_fingers)
 
     # INSTANCES, abutted on their thick-oxide boxes
@@ -97,12 +99,12 @@ def rfnmos(layout, name, w, l, finger_width, current_ma, nets=None, gate_side="b
     height = max(item["shape"].outline.top for item in placed)
     source_bus_width = strap_width(tech, "Metal3", current_ma, nets["S"])
     drain_bus_width = strap_width(tech, "Metal3", current_ma, nets["D"])
-    source_bus = (-SPACE - source_bus_width, -SPACE)
-    drain_bus = (height + SPACE, height + SPACE + drain_bus_width)
+    source_bus = (-space - source_bus_width, -space)
+    drain_bus = (height + space, height + space + drain_bus_width)
     if gate_side == "bottom":
-        gate_bus = (source_bus[0] - SPACE - GATE_BUS, source_bus[0] - SPACE)
+        gate_bus = (source_bus[0] - space - GATE_BUS, source_bus[0] - space)
     else:
-        gate_bus = (drain_bus[1] + SPACE, drain_bus[1] + SPACE + GATE_BUS)
+        gate_bus = (drain_bus[1] + space, drain_bus[1] + space + GATE_BUS)
 
     gate_straps = []
     for item in placed:
@@ -110,7 +112,7 @@ def rfnmos(layout, name, w, l, finger_width, current_ma, nets=None, gate_side="b
         share = current_ma * item["ng"] / fingers
         finger_current = share / item["ng"]
         stripe_width = shape.stripes[0].height
-        room = (shape.stripes[0].width - SPACE) / 2
+        room = (shape.stripes[0].width - space) / 2
         source_bar = strap_width(tech, "Metal3", share, nets["S"], available=room)
         drain_bar = strap_width(tech, "Metal3", share, nets["D"], available=room)
         left, right = shape.stripes[0].left, shape.stripes[0].right
@@ -126,8 +128,8 @@ def rfnmos(layout, name, w, l, finger_width, current_ma, nets=None, gate_side="b
             current = finger_current * (1 if edge else 2)
             check_strap(tech, "Metal2", stripe_width, current, nets[role])
             bar = bars[role]
-            room_box = Box(max(bar.left, stripe.left) + 0.05, stripe.bottom + 0.005,
-                           min(bar.right, stripe.right) - 0.05, stripe.top - 0.005)
+            room_box = Box(max(bar.left, stripe.left) + end_enclosure, stripe.bottom + side_enclosure,
+                           min(bar.right, stripe.right) - end_enclosure, stripe.top - side_enclosure)
             cuts = draw.vias("Via2", room_box, "Metal2", "Metal3")
             if cuts * tech.current_density("Via2") < current - 1e-12:
                 raise StrapError(f"net {nets[role]}: {cuts} Via2 cuts carry under {current:g} mA")
@@ -137,7 +139,7 @@ def rfnmos(layout, name, w, l, finger_width, current_ma, nets=None, gate_side="b
         # gate straps on both ends, Metal2 over the PCell's gate columns
         for column in shape.gate_columns:
             middle = (column.left + column.right) / 2
-            strap_box = Box(snap(middle - GATE_STRAP / 2), column.bottom, snap(middle + GATE_STRAP / 2), column.top)
+            strap_box = Box(snap(middle - gate_strap / 2), column.bottom, snap(middle + gate_strap / 2), column.top)
             draw.vias("Via1", Box(middle - 0.15, column.bottom, middle + 0.15, column.top), "Metal1", "Metal2")
             if gate_side == "bottom":
                 strap = Box(strap_box.left, gate_bus[1], strap_box.right, strap_box.top)

@@ -1,0 +1,35 @@
+CI run times
+============
+
+We keep the CI table from measured times only. Each figure below is from one run of
+``.ci/run`` on a fresh clone of commit c4b5004 with an empty HOME and ``CI=true`` on
+2026-12-23, on this 8-core machine, once with all cores and once pinned to two cores with
+``taskset -c 0,1`` on the CI process. The pip step found its packages already installed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 8 cores (s)
+     - 2 cores (s)
+   * - unit tests (107)
+     - 25
+     - 24
+   * - ``signoff run signoff/primitives.toml``, two cells and two faults
+     - 13
+     - 16
+   * - ``signoff run signoff/lna.toml``, no layout yet
+     - 1
+     - 1
+   * - ``make check``, with the two layouts and our guard-ring check
+     - 45
+     - 47
+   * - whole ``.ci/run``
+     - 46
+     - 49
+
+The unit tests run one after another, so they take as long on two cores as on eight. Most of
+their time is KLayout starting up (about 3 s for each run that loads SG13_dev).
+
+The LNA is not drawn yet, so the plan's 2-core run of the whole block is still to come, and
+the table will grow with each block, bench and fault.
