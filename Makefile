@@ -3,7 +3,7 @@ export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
 
-CELLS := rfnmos_unit input_pair
+CELLS := rfnmos_unit rfnmos_wide rfnmos_split input_pair
 SOURCES := $(wildcard zebwire/*.py zebwire/primitives/*.py)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 CONFIGS := signoff/primitives.toml signoff/lna.toml

@@ -24,9 +24,12 @@ make one device out of the fingers:
   strap cannot carry, or a bar that does not fit beside the other on the stripe, is an error that
   names the net.
 
-With 5 um fingers the PCell's Metal2 stripe is 0.2 um wide and carries 0.4 mA, which limits an
-8-finger instance to 1.6 mA. The Metal3 bars on a 4.9 um stripe can each be 2.15 um wide, which
-limits one instance to 4.3 mA. The tests hold both limits just inside and just past.
+The PCell's Metal2 stripe is 0.2 um wide and carries 0.4 mA, which limits a single finger to
+0.4 mA and an 8-finger instance to 1.6 mA. With 5 um fingers the Metal3 bars on the 4.9 um
+stripe can each be 2.15 um wide, which limits one instance to 4.3 mA. The bars are 1 um wide
+where the stripe has room, and never narrower than one Via2 cut with its end enclosures
+(0.29 um), so fingers under about 1.3 um cannot be strapped this way and are refused. The tests
+hold the stripe and bar limits just inside and just past.
 
 The kit's extraction gives one sg13_hv_nmos per finger (ng 1, rfmode 1, pre_layout 0), and
 ``signoff`` merges the parallel fingers before it compares them with the schematic's single
@@ -67,6 +70,15 @@ Test cells
      - one rfnmosHV, 8 fingers of 5 um at 0.45 um, straps rated 1 mA
      - g, s, d, vss
      - 115.2
+   * - rfnmos_wide
+     - one rfnmosHV at the PCell's 40-finger limit, fingers of 10 um, straps rated 4 mA
+     - g, s, d, vss
+     - 558.1
+   * - rfnmos_split
+     - 41 fingers of 2 um at 0.5 um over two instances of 21 and 20, gate bus on top, straps
+       rated 1 mA
+     - g, s, d, vss
+     - 261.8
    * - input_pair
      - M1 and M2, each 96 fingers of 5 um at 0.45 um in three instances, straps rated 4 mA,
        M1's drain bus shared with M2's source bus

@@ -47,7 +47,7 @@ from zebwire.tech import Tech
 
 tech = Tech()
 found = {}
-for name in ("rfnmos_unit", "input_pair"):
+for name in ("rfnmos_unit", "rfnmos_split", "input_pair"):
     layout = pcell.new_layout()
     cell, record = CELLS[name](layout)
     channels = (region(layout, cell, tech, "Activ") & region(layout, cell, tech, "GatPoly")).merged()
@@ -66,6 +66,12 @@ def test_record_against_the_drawn_fingers(klayout):
     assert [(i["w"], i["ng"]) for i in device["instances"]] == [(40.0, 8)]
     assert unit["channels"] == 8
     assert unit["shapes"] == [[5.0, 0.45]]
+
+    split_cell = found["rfnmos_split"]
+    device = split_cell["record"]["devices"][0]
+    assert [(i["w"], i["ng"]) for i in device["instances"]] == [(42.0, 21), (40.0, 20)]
+    assert split_cell["channels"] == 41
+    assert split_cell["shapes"] == [[2.0, 0.5]]
 
     pair = found["input_pair"]
     assert pair["record"]["ring"] is True
@@ -90,6 +96,7 @@ cases = {
     "stripe_past": dict(w=40.0, finger_width=5.0, current_ma=1.61),
     "bar_inside": dict(w=200.0, finger_width=5.0, current_ma=4.3),
     "bar_past": dict(w=200.0, finger_width=5.0, current_ma=4.31),
+    "no_room": dict(w=7.2, finger_width=0.36, current_ma=0.1),
 }
 for case, sizes in cases.items():
     layout = pcell.new_layout()
@@ -109,3 +116,4 @@ def test_current_just_inside_and_just_past_what_the_straps_carry(klayout):
     assert "Metal2" in found["stripe_past"]
     assert found["bar_inside"] == "drawn"
     assert found["bar_past"].startswith("net src:") and "Metal3" in found["bar_past"]
+    assert found["no_room"].startswith("net src and drn: stripes of")

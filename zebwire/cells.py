@@ -17,6 +17,25 @@ def rfnmos_unit(layout, tech=None):
     return cell, {"cell": "rfnmos_unit", "ring": False, "devices": [built["record"]]}
 
 
+def rfnmos_wide(layout, tech=None):
+    """One instance at the PCell's limits: 40 fingers of 10 um."""
+    tech = tech or Tech()
+    cell, built = rfnmos(
+        layout, "rfnmos_wide", w=400.0, l=tech.rule("rfnmosHV_minL"), finger_width=10.0, current_ma=4.0,
+        nets={"G": "g", "S": "s", "D": "d", "B": "vss"}, tech=tech,
+    )
+    return cell, {"cell": "rfnmos_wide", "ring": False, "devices": [built["record"]]}
+
+
+def rfnmos_split(layout, tech=None):
+    """41 fingers over two unequal instances, the gate bus on top."""
+    cell, built = rfnmos(
+        layout, "rfnmos_split", w=82.0, l=0.5, finger_width=2.0, current_ma=1.0, gate_side="top",
+        nets={"G": "g", "S": "s", "D": "d", "B": "vss"}, tech=tech,
+    )
+    return cell, {"cell": "rfnmos_split", "ring": False, "devices": [built["record"]]}
+
+
 # INPUT PAIR
 M1 = {"w": 480.0, "l": 0.45, "finger_width": 5.0}
 M2 = {"w": 480.0, "l": 0.45, "finger_width": 5.0}
@@ -68,4 +87,9 @@ def input_pair(layout, tech=None):
     return top, record
 
 
-CELLS = {"rfnmos_unit": rfnmos_unit, "input_pair": input_pair}
+CELLS = {
+    "rfnmos_unit": rfnmos_unit,
+    "rfnmos_wide": rfnmos_wide,
+    "rfnmos_split": rfnmos_split,
+    "input_pair": input_pair,
+}

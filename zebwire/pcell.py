@@ -10,7 +10,7 @@ except ImportError:
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
 
-COUNTS = {"ng", "nr_r", "b", "Nx", "Ny"}
+COUNTS = {"ng", "nr_r", "b", "Nx", "Ny", "NumberOfSegments"}
 
 HOW_TO_LOAD = (
     "run the generator inside `klayout -zz -r SCRIPT` with "

@@ -7,7 +7,7 @@ from zebwire.tech import Tech
 PCELL = "rfnmosHV"
 MODEL = "sg13_hv_nmos"
 
-BAR_MIN = 1.0      # source and drain bars, and every bus
+BAR_MIN = 1.0      # source and drain bars where the stripe has room, and every bus
 GATE_BUS = 0.5
 
 
@@ -52,7 +52,8 @@ def rfnmos(layout, name, w, l, finger_width, current_ma, nets=None, gate_side="b
            labels=True, tech=None):
     """An rfnmosHV of total width w (um), strapped for a DC drain current (mA).
 
-    Returns the cell and its record. Nets name the pins G, S, D and B (the PCell's tie ring).
+    Returns the cell and a dict of its device record, port boxes and tie rings. Nets name the
+    pins G, S, D and B (the PCell's tie ring).
     """
     tech = tech or Tech()
     nets = {"G": "G", "S": "S", "D": "D", "B": "B", **(nets or {})}
@@ -112,9 +113,16 @@ def rfnmos(layout, name, w, l, finger_width, current_ma, nets=None, gate_side="b
         share = current_ma * item["ng"] / fingers
         finger_current = share / item["ng"]
         stripe_width = shape.stripes[0].height
-        room = (shape.stripes[0].width - space) / 2
-        source_bar = strap_width(tech, "Metal3", share, nets["S"], available=room)
-        drain_bar = strap_width(tech, "Metal3", share, nets["D"], available=room)
+        room = snap((shape.stripes[0].width - space) / 2)
+        narrowest = snap(tech.rule("Vn_a") + 2 * end_enclosure, up=True)
+        if room < narrowest:
+            raise StrapError(
+                f"net {nets['S']} and {nets['D']}: stripes of {shape.stripes[0].width:g} um leave no room "
+                f"for a source bar and a drain bar of {narrowest:g} um each"
+            )
+        least = max(narrowest, min(BAR_MIN, room))
+        source_bar = strap_width(tech, "Metal3", share, nets["S"], available=room, least=least)
+        drain_bar = strap_width(tech, "Metal3", share, nets["D"], available=room, least=least)
         left, right = shape.stripes[0].left, shape.stripes[0].right
         bars = {
             "S": Box(left, source_bus[0], snap(left + source_bar), shape.stripes[-1].top),
@@ -140,7 +148,8 @@ def rfnmos(layout, name, w, l, finger_width, current_ma, nets=None, gate_side="b
         for column in shape.gate_columns:
             middle = (column.left + column.right) / 2
             strap_box = Box(snap(middle - gate_strap / 2), column.bottom, snap(middle + gate_strap / 2), column.top)
-            draw.vias("Via1", Box(middle - 0.15, column.bottom, middle + 0.15, column.top), "Metal1", "Metal2")
+            draw.vias("Via1", Box(column.left, column.bottom + end_enclosure, column.right, column.top - end_enclosure),
+                      "Metal1", "Metal2")
             if gate_side == "bottom":
                 strap = Box(strap_box.left, gate_bus[1], strap_box.right, strap_box.top)
             else:

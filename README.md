@@ -16,6 +16,8 @@ Sign-off is `signoff run signoff/primitives.toml` and `signoff run signoff/lna.t
 | cell | what it is | sign-off |
 |---|---|---|
 | rfnmos_unit | rfnmosHV, 8 fingers of 5 um at 0.45 um, strapped into one device | signoff/primitives.toml |
+| rfnmos_wide | rfnmosHV at the PCell's 40-finger limit, fingers of 10 um | signoff/primitives.toml |
+| rfnmos_split | 41 fingers of 2 um at 0.5 um over two unequal instances, gate bus on top | signoff/primitives.toml |
 | input_pair | the LNA's input device M1 (96 fingers of 5 um) with its cascode M2 on top, inside a ptap1 guard ring | signoff/primitives.toml |
 | lna | not drawn yet | signoff/lna.toml |
 
