@@ -2,7 +2,7 @@ CI run times
 ============
 
 We keep the CI table from measured times only. Each figure below is from one run of
-``.ci/run`` on a fresh clone of commit c4b5004 with an empty HOME and ``CI=true`` on
+``.ci/run`` on a fresh clone of commit 0a475e3 with an empty HOME and ``CI=true`` on
 2026-12-23, on this 8-core machine, once with all cores and once pinned to two cores with
 ``taskset -c 0,1`` on the CI process. The pip step found its packages already installed.
 
@@ -13,22 +13,22 @@ We keep the CI table from measured times only. Each figure below is from one run
      - 8 cores (s)
      - 2 cores (s)
    * - unit tests (107)
-     - 25
      - 24
-   * - ``signoff run signoff/primitives.toml``, two cells and two faults
-     - 13
-     - 16
+     - 27
+   * - ``signoff run signoff/primitives.toml``, four cells and two faults
+     - 17
+     - 24
    * - ``signoff run signoff/lna.toml``, no layout yet
      - 1
      - 1
-   * - ``make check``, with the two layouts and our guard-ring check
-     - 45
-     - 47
+   * - ``make check``, with the four layouts and our guard-ring check
+     - 53
+     - 64
    * - whole ``.ci/run``
-     - 46
-     - 49
+     - 54
+     - 65
 
-The unit tests run one after another, so they take as long on two cores as on eight. Most of
+The unit tests run one after another, so they take nearly as long on two cores as on eight. Most of
 their time is KLayout starting up (about 3 s for each run that loads SG13_dev).
 
 The LNA is not drawn yet, so the plan's 2-core run of the whole block is still to come, and
