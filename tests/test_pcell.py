@@ -15,13 +15,13 @@ out = {}
 
 
 def refused(key, name, **params):
-    before = layout.cells()
+    before = len(list(layout.each_cell()))
     try:
         pcell.place(layout, name, **params)
         message = None
     except pcell.PCellError as error:
         message = str(error)
-    out[key] = {"refused": message, "cells_added": layout.cells() - before}
+    out[key] = {"refused": message, "cells_added": len(list(layout.each_cell())) - before}
 
 
 def drawn(key, name, **params):
@@ -80,6 +80,12 @@ drawn("segments_rppd_apart", "rppd", b=1, NumberOfSegments=2, SegmentSpacing="1.
 drawn("segments_rsil_apart", "rsil", w="0.8u", NumberOfSegments=3, SegmentSpacing="0.805u")
 drawn("segments_rhigh_apart", "rhigh", b=1, ps="0.5u", NumberOfSegments=2, SegmentSpacing="1.505u")
 
+# an error inside the kit's PCell, with the traps switched off in this script only
+traps = pcell.refuse_traps
+pcell.refuse_traps = lambda name, params: None
+refused("kit_error", "rppd", b=3, ps="0.4u")
+pcell.refuse_traps = traps
+
 print(json.dumps(out))
 """
 
@@ -113,6 +119,7 @@ def test_wrong_types_are_refused(placed):
 
 
 TRAPS = {
+    "kit_error": ["failed part-way through drawing", "NameError"],
     "mos_trap": ["w = '0.295u'", "0.3 um", "10 nm"],
     "mos_trap_fingers": ["w = '0.45u'", "ng = 2", "0.225 um", "0.3 um"],
     "mos_trap_default_w": ["w = '0.15u'", "ng = 4", "0.0375 um", "0.3 um"],

@@ -1,4 +1,7 @@
+import contextlib
+import io
 import re
+import sys
 
 from zebwire.tech import Tech
 
@@ -72,7 +75,19 @@ def place(layout, name, **params):
         elif specs[key].type == db.PCellParameterDeclaration.TypeString and not isinstance(value, str):
             raise PCellError(f"{name} {key} = {value!r}: give it as a string, such as '2u'")
     refuse_traps(name, params)
-    cell = layout.create_cell(name, LIBRARY, params)
+
+    # The kit's PCell wrapper prints a Python error raised part-way through drawing and keeps the
+    # half-drawn cell, so its printout is caught here and the cell is refused.
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        cell = layout.create_cell(name, LIBRARY, params)
+    text = printed.getvalue()
+    if "ERROR" in text:
+        if cell is not None:
+            layout.delete_cell(cell.cell_index())
+        last = re.sub(r"\x1b\[[0-9;]*m", "", text).strip().splitlines()[-1].strip()
+        raise PCellError(f"{LIBRARY} {name} failed part-way through drawing with {params}: {last}")
+    sys.stdout.write(text)
     if cell is None:
         raise PCellError(f"{LIBRARY} did not draw {name} with {params}")
     return cell
