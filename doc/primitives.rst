@@ -1,6 +1,27 @@
 Layout primitives
 =================
 
+PCell placement
+---------------
+
+``zebwire.pcell.place`` is the only way a primitive draws an SG13_dev PCell. It takes lengths as
+strings (``'2u'``) and counts as integers, and it refuses a PCell or a parameter that SG13_dev
+does not declare. Some inputs make the kit's PCells draw a broken device without any error, and
+these are refused before drawing:
+
+- a MOS finger under 0.3 um that is no multiple of 10 nm, and an RF MOS finger under 0.36 um,
+  both drawn without source and drain contacts
+- rppd and rhigh with an even number of bends of 2 or more and ps of 0.4 um or more (rppd loses
+  its body, rhigh its SalBlock over the bends)
+- rppd with 2 or more bends and ps between 0.36 and 0.67 um, where the PCell stops before its pSD
+  fill, and rppd with 2 or more bends in more than one segment, where each segment comes out
+  shorter than the one before
+- resistor segments closer than their own width, whose poly merges
+
+Each limit was found by drawing the PCell in ``klayout -zz`` on both sides of it. A Python error
+inside a PCell is printed by the kit's wrapper, which keeps the half-drawn cell, so ``place``
+catches that printout and refuses the cell as well.
+
 rfnmos
 ------
 
