@@ -7,33 +7,21 @@ from zebwire.tech import Tech
 RING_CLEARANCE = 1.0
 
 
-def rfnmos_unit(layout, tech=None):
-    """A small rfnmosHV: 8 fingers of 5 um at the minimum length."""
-    tech = tech or Tech()
-    cell, built = rfnmos(
-        layout, "rfnmos_unit", w=40.0, l=tech.rule("rfnmosHV_minL"), finger_width=5.0, current_ma=1.0,
-        nets={"G": "g", "S": "s", "D": "d", "B": "vss"}, tech=tech,
-    )
-    return cell, {"cell": "rfnmos_unit", "ring": False, "devices": [built["record"]]}
+# LONE RFNMOS CELLS, minimum length unless given
+LONE = {
+    "rfnmos_unit": {"w": 40.0, "finger_width": 5.0, "current_ma": 1.0},
+    "rfnmos_wide": {"w": 400.0, "finger_width": 10.0, "current_ma": 4.0},    # one instance at 40 fingers
+    "rfnmos_split": {"w": 82.0, "finger_width": 2.0, "current_ma": 1.0, "l": 0.5, "gate_side": "top"},
+}
 
 
-def rfnmos_wide(layout, tech=None):
-    """One instance at the PCell's limits: 40 fingers of 10 um."""
-    tech = tech or Tech()
-    cell, built = rfnmos(
-        layout, "rfnmos_wide", w=400.0, l=tech.rule("rfnmosHV_minL"), finger_width=10.0, current_ma=4.0,
-        nets={"G": "g", "S": "s", "D": "d", "B": "vss"}, tech=tech,
-    )
-    return cell, {"cell": "rfnmos_wide", "ring": False, "devices": [built["record"]]}
-
-
-def rfnmos_split(layout, tech=None):
-    """41 fingers over two unequal instances, the gate bus on top."""
-    cell, built = rfnmos(
-        layout, "rfnmos_split", w=82.0, l=0.5, finger_width=2.0, current_ma=1.0, gate_side="top",
-        nets={"G": "g", "S": "s", "D": "d", "B": "vss"}, tech=tech,
-    )
-    return cell, {"cell": "rfnmos_split", "ring": False, "devices": [built["record"]]}
+def lone_rfnmos(name):
+    def draw(layout, tech=None):
+        tech = tech or Tech()
+        sizes = {"l": tech.rule("rfnmosHV_minL"), **LONE[name]}
+        cell, built = rfnmos(layout, name, nets={"G": "g", "S": "s", "D": "d", "B": "vss"}, tech=tech, **sizes)
+        return cell, {"cell": name, "ring": False, "devices": [built["record"]]}
+    return draw
 
 
 # INPUT PAIR
@@ -87,9 +75,4 @@ def input_pair(layout, tech=None):
     return top, record
 
 
-CELLS = {
-    "rfnmos_unit": rfnmos_unit,
-    "rfnmos_wide": rfnmos_wide,
-    "rfnmos_split": rfnmos_split,
-    "input_pair": input_pair,
-}
+CELLS = {**{name: lone_rfnmos(name) for name in LONE}, "input_pair": input_pair}
