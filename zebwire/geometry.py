@@ -47,10 +47,6 @@ class Box:
     def moved(self, dx, dy):
         return Box(self.left + dx, self.bottom + dy, self.right + dx, self.top + dy)
 
-    def joined(self, other):
-        return Box(min(self.left, other.left), min(self.bottom, other.bottom),
-                   max(self.right, other.right), max(self.top, other.top))
-
     def dbox(self):
         return db.DBox(self.left, self.bottom, self.right, self.top)
 
@@ -81,8 +77,9 @@ class Drawing:
         x, y = box.center
         self.cell.shapes(self.index(name, "pin")).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
 
-    def vias(self, via, box, below, above):
-        """The most cuts of via that fit in box, each enclosed by both metals as the kit's rules ask.
+    def vias(self, via, box):
+        """The most cuts of via that fit in box, centred; the caller leaves the metal enclosures
+        outside box.
 
         The cut pitch keeps the array space rule for three or more neighbours, so arrays of any
         size pass.
@@ -109,10 +106,6 @@ class Drawing:
         if via in ("Via2", "Via3", "Via4"):
             return self.tech.rule("Vn_a"), self.tech.rule("Vn_b1")
         raise ValueError(f"no via rules for {via}")
-
-    def cut_pitch(self, via):
-        size, space = self.via_rules(via)
-        return size + space
 
 
 def region(layout, cell, tech, name, purpose="drawing"):

@@ -83,6 +83,7 @@ def rfnmos(layout, name, w, l, finger_width, current_ma, nets=None, gate_side="b
     gate_strap = tech.rule("Mn_a")      # narrowest Metal2, to clear the stripes beside the gate column
     side_enclosure = tech.rule("Vn_c")
     end_enclosure = tech.rule("Vn_c1")
+    narrowest = snap(tech.rule("Vn_a") + 2 * end_enclosure, up=True)    # one Via2 cut and its ends
     counts = split(fingers, most_fingers)
 
     # INSTANCES, abutted on their thick-oxide boxes
@@ -114,7 +115,6 @@ def rfnmos(layout, name, w, l, finger_width, current_ma, nets=None, gate_side="b
         finger_current = share / item["ng"]
         stripe_width = shape.stripes[0].height
         room = snap((shape.stripes[0].width - space) / 2)
-        narrowest = snap(tech.rule("Vn_a") + 2 * end_enclosure, up=True)
         if room < narrowest:
             raise StrapError(
                 f"net {nets['S']} and {nets['D']}: stripes of {shape.stripes[0].width:g} um leave no room "
@@ -138,7 +138,7 @@ def rfnmos(layout, name, w, l, finger_width, current_ma, nets=None, gate_side="b
             bar = bars[role]
             room_box = Box(max(bar.left, stripe.left) + end_enclosure, stripe.bottom + side_enclosure,
                            min(bar.right, stripe.right) - end_enclosure, stripe.top - side_enclosure)
-            cuts = draw.vias("Via2", room_box, "Metal2", "Metal3")
+            cuts = draw.vias("Via2", room_box)
             if cuts * tech.current_density("Via2") < current - 1e-12:
                 raise StrapError(f"net {nets[role]}: {cuts} Via2 cuts carry under {current:g} mA")
         source_mouths.append(bars["S"])
@@ -148,8 +148,7 @@ def rfnmos(layout, name, w, l, finger_width, current_ma, nets=None, gate_side="b
         for column in shape.gate_columns:
             middle = (column.left + column.right) / 2
             strap_box = Box(snap(middle - gate_strap / 2), column.bottom, snap(middle + gate_strap / 2), column.top)
-            draw.vias("Via1", Box(column.left, column.bottom + end_enclosure, column.right, column.top - end_enclosure),
-                      "Metal1", "Metal2")
+            draw.vias("Via1", Box(column.left, column.bottom + end_enclosure, column.right, column.top - end_enclosure))
             if gate_side == "bottom":
                 strap = Box(strap_box.left, gate_bus[1], strap_box.right, strap_box.top)
             else:
