@@ -11,6 +11,18 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 
+def copy_kit(folder):
+    """A kit root under folder that holds copies of the kit files that zebwire.tech reads."""
+    from zebwire import tech
+
+    real = tech.pdk_root() / tech.KIT
+    root = Path(folder) / tech.KIT
+    for relative in tech.FILES.values():
+        (root / relative).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(real / relative, root / relative)
+    return root
+
+
 def klayout_environment():
     environment = dict(os.environ)
     environment["KLAYOUT_PATH"] = str(Path(environment["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout")

@@ -1,9 +1,13 @@
 import shutil
+import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
+from conftest import copy_kit
 from zebwire import tech
+from zebwire.primitives import rfnmos
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -35,13 +39,7 @@ def test_unknown_kit_is_refused():
 
 @pytest.fixture
 def fake_kit(tmp_path):
-    """A kit root holding copies of the four real kit files."""
-    real = tech.pdk_root() / tech.KIT
-    root = tmp_path / tech.KIT
-    for relative in tech.FILES.values():
-        (root / relative).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(real / relative, root / relative)
-    return root
+    return copy_kit(tmp_path)
 
 
 READ = {
@@ -62,28 +60,112 @@ def test_missing_kit_file_is_named(fake_kit, key):
     assert str(path) in str(error.value)
 
 
-@pytest.mark.parametrize(
-    "key, case, line",
-    [
-        ("itf", "garbled_itf.itf", 5),
-        ("itf", "garbled_itf_nan.itf", 4),
-        ("itf", "garbled_itf_twice.itf", 4),
-        ("lef", "garbled_lef.lef", 4),
-        ("lef", "garbled_lef_inf.lef", 4),
-        ("layers", "garbled_lyp.lyp", 10),
-        ("layers", "garbled_lyp_unpaired.lyp", 8),
-        ("rules", "garbled_json.json", 5),
-        ("rules", "garbled_json_nan.json", 4),
-        ("rules", "garbled_json_twice.json", 5),
-    ],
-)
-def test_garbled_line_is_named_by_file_and_line(fake_kit, key, case, line):
+LONG = "9" * 5000
+
+REFUSED = [
+    ("itf", "garbled_itf.itf", 5, "Metal1 RPSQ: 'abc' is not a number"),
+    ("itf", "garbled_itf_nan.itf", 4, "Metal1 RPSQ: 'nan' is not a number"),
+    ("itf", "garbled_itf_twice.itf", 4, "Metal1: RPSQ is given twice"),
+    ("itf", "reader_itf_again.itf", 5, "CONDUCTOR Metal1 is given again, with other values"),
+    ("itf", "reader_itf_overflow.itf", 4, "Metal1 RPSQ: '1e999' is out of range"),
+    ("itf", "reader_itf_overflow_negative.itf", 5, "ox1 ER: '-1e999' is out of range"),
+    ("itf", "reader_itf_past_largest.itf", 4, "Metal1 RPSQ: '1.7976931348623159e308' is out of range"),
+    ("itf", "reader_itf_underflow.itf", 4, "Metal1 RPSQ: '1e-999' is out of range"),
+    ("lef", "garbled_lef.lef", 4, "cannot read 'DCCURRENTDENSITY AVERAGE ;'"),
+    ("lef", "garbled_lef_inf.lef", 4, "Via2 DCCURRENTDENSITY: 'inf' is not a number"),
+    ("lef", "reader_lef_overflow.lef", 4, "Metal2 DCCURRENTDENSITY: '1e400' is out of range"),
+    ("lef", "reader_lef_underflow.lef", 4, "Metal2 DCCURRENTDENSITY: '0.5e-400' is out of range"),
+    ("lef", "reader_lef_twice.lef", 5, "Metal2 has a second DCCURRENTDENSITY"),
+    ("layers", "garbled_lyp.lyp", 10, "layer source '8/x' is not LAYER/DATATYPE"),
+    ("layers", "garbled_lyp_unpaired.lyp", 8, "layer source '10/0' has no name before it"),
+    ("layers", "reader_lyp_layer_past_gds.lyp", 10, "'65536/0': 65536 is over 65535"),
+    ("layers", "reader_lyp_datatype_past_gds.lyp", 10, "'10/65536': 65536 is over 65535"),
+    ("layers", "reader_lyp_layer_long.lyp", 10, f"{LONG} is over 65535"),
+    ("layers", "reader_lyp_twice.lyp", 10, "layer Metal1.drawing is (8, 0) and (8, 1)"),
+    ("rules", "garbled_json.json", 5, "not JSON"),
+    ("rules", "garbled_json_nan.json", 4, "rule Cnt_b: 'NaN' is not a number"),
+    ("rules", "garbled_json_twice.json", 5, "Cnt_b is given twice, with other values"),
+    ("rules", "reader_json_garbled_string.json", 4, "rule Cnt_b: '1.2.3' is not a number"),
+    ("rules", "reader_json_overflow.json", 4, "rule Cnt_b: '1E+999' is out of range"),
+    ("rules", "reader_json_overflow_string.json", 4, "rule Cnt_b: '1e999' is out of range"),
+    ("rules", "reader_json_overflow_scaled.json", 4, "rule Cnt_b: '1e306' is out of range"),
+    ("rules", "reader_json_overflow_integer.json", 4, f"rule Cnt_b: '1{'0' * 400}' is out of range"),
+    ("rules", "reader_json_integer_long.json", 4, f"rule Cnt_b: '{LONG}' is out of range"),
+]
+
+
+@pytest.mark.parametrize("key, case, line, reason", REFUSED, ids=[row[1] for row in REFUSED])
+def test_garbled_line_is_named_by_file_and_line(fake_kit, key, case, line, reason):
     path = fake_kit / tech.FILES[key]
     shutil.copy(CASES / case, path)
     with pytest.raises(tech.KitError) as error:
         READ[key](tech.Tech(root=fake_kit))
     assert (error.value.path, error.value.line) == (path, line)
     assert str(error.value).startswith(f"{path}:{line}: ")
+    assert reason in str(error.value)
+
+
+# values given twice alike, or at the edge of what is held
+INSIDE = [
+    ("layers", "reader_lyp_twice_same.lyp", lambda kit: kit.layer("Metal1"), (8, 0)),
+    ("layers", "reader_lyp_gds_largest.lyp", lambda kit: kit.layer("Metal2"), (65535, 65535)),
+    ("itf", "reader_itf_again_same.itf", lambda kit: kit.sheet_resistance("Metal1"), 0.110),
+    ("itf", "reader_itf_largest.itf", lambda kit: kit.sheet_resistance("Metal1"), sys.float_info.max),
+    ("itf", "reader_itf_zero.itf", lambda kit: kit.sheet_resistance("Metal1"), 0.0),
+    ("itf", "reader_itf_smallest.itf", lambda kit: kit.sheet_resistance("Metal1"), 5e-324),
+    ("lef", "reader_lef_twice_same.lef", lambda kit: kit.current_density("Metal2"), 2),
+    ("rules", "reader_json_twice_same.json", lambda kit: kit.rule("Cnt_b"), 0.18),
+]
+
+
+@pytest.mark.parametrize("key, case, read, value", INSIDE, ids=[row[1] for row in INSIDE])
+def test_value_inside_the_limits_is_read(fake_kit, key, case, read, value):
+    shutil.copy(CASES / case, fake_kit / tech.FILES[key])
+    assert read(tech.Tech(root=fake_kit)) == value
+
+
+def test_largest_gds_layer_is_drawn(fake_kit, tmp_path):
+    shutil.copy(CASES / "reader_lyp_gds_largest.lyp", fake_kit / tech.FILES["layers"])
+    layer, datatype = tech.Tech(root=fake_kit).layer("Metal2")
+    layout = db.Layout()
+    top = layout.create_cell("TOP")
+    top.shapes(layout.layer(layer, datatype)).insert(db.Box(0, 0, 1000, 1000))
+    stream = tmp_path / "largest.gds"
+    layout.write(str(stream))
+
+    back = db.Layout()
+    back.read(str(stream))
+    held = [(back.get_info(i).layer, back.get_info(i).datatype) for i in back.layer_indexes()]
+    assert held == [(65535, 65535)]
+    assert back.top_cell().shapes(back.layer(65535, 65535)).size() == 1
+
+
+def test_infinite_density_never_reaches_a_strap(fake_kit):
+    shutil.copy(CASES / "reader_lef_overflow.lef", fake_kit / tech.FILES["lef"])
+    fake = tech.Tech(root=fake_kit)
+    for size in (
+        lambda: rfnmos.strap_width(fake, "Metal2", 1000, "D"),
+        lambda: rfnmos.check_strap(fake, "Metal2", 0.2, 1000, "D"),
+    ):
+        with pytest.raises(tech.KitError, match="Metal2 DCCURRENTDENSITY: '1e400' is out of range") as error:
+            size()
+        assert (error.value.path, error.value.line) == (fake_kit / tech.FILES["lef"], 4)
+
+
+@pytest.mark.parametrize(
+    "key, read, reason",
+    [
+        ("layers", lambda kit: kit.layer("Metal9"), "no layer Metal9.drawing"),
+        ("rules", lambda kit: kit.rule("Cnt_z"), "no rule Cnt_z"),
+        ("itf", lambda kit: kit.sheet_resistance("Metal9"), "no CONDUCTOR Metal9"),
+        ("itf", lambda kit: kit.via_resistance("Via9"), "no VIA Via9"),
+    ],
+)
+def test_name_the_kit_lacks_is_refused(kit, key, read, reason):
+    with pytest.raises(tech.KitError) as error:
+        read(kit)
+    assert error.value.path == kit.path(key)
+    assert str(error.value) == f"{kit.path(key)}: {reason}"
 
 
 def test_missing_value_is_an_error_not_a_zero(fake_kit, kit):

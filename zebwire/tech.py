@@ -2,6 +2,7 @@ import json
 import math
 import os
 import re
+from decimal import Decimal
 from functools import cached_property
 from pathlib import Path
 
@@ -36,11 +37,25 @@ def pdk_root():
 # a plain decimal number; float() alone would also take 'nan', 'inf' and '1_0'
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
+GDS_MOST = 65535    # a GDS stream holds layer and datatype in two bytes
 
-def _number(text, path, line, what):
+
+def _number(text, path, line, what, scale=1.0):
     if not NUMBER.fullmatch(text):
         raise KitError(path, f"{what}: '{text}' is not a number", line)
-    return float(text)
+    value = float(text) * scale
+    mantissa = re.split(r"[eE]", text)[0]
+    if not math.isfinite(value) or (value == 0 and re.search(r"[1-9]", mantissa)):
+        raise KitError(path, f"{what}: '{text}' is out of range", line)
+    return value
+
+
+def _gds_number(text, path, line, what):
+    # Measure the digits before int() sees them, because int() refuses strings of over 4300 digits.
+    digits = text.lstrip("0") or "0"
+    if len(digits) > len(str(GDS_MOST)) or int(digits) > GDS_MOST:
+        raise KitError(path, f"{what}: {text} is over {GDS_MOST}, the most a GDS stream holds", line)
+    return int(digits)
 
 
 def _read_lines(path):
@@ -87,7 +102,10 @@ class Tech:
                     raise KitError(path, f"layer source '{source}' is not LAYER/DATATYPE", number)
                 if name is None:
                     raise KitError(path, f"layer source '{source}' has no name before it", number)
-                layer = (int(pair.group(1)), int(pair.group(2)))
+                layer = (
+                    _gds_number(pair.group(1), path, number, f"layer source '{source}'"),
+                    _gds_number(pair.group(2), path, number, f"layer source '{source}'"),
+                )
                 if table.get(name, layer) != layer:
                     raise KitError(path, f"layer {name} is {table[name]} and {layer}", number)
                 table[name] = layer
@@ -105,14 +123,22 @@ class Tech:
     # DESIGN RULES
     @cached_property
     def rules(self):
-        """Rule values and device limits of the PCell library's technology file."""
+        """Rule values and device limits of the PCell library's technology file, numbers as Decimal."""
         path = self.path("rules")
         try:
             text = path.read_text()
         except FileNotFoundError:
             raise KitError(path, "kit file is missing") from None
+        # Read JSON numbers as Decimal and let rule() parse their text like a string rule, because
+        # float() turns a bare 1e999 into inf and int() refuses an integer of over 4300 digits.
         try:
-            data = json.loads(text, object_pairs_hook=self._no_repeats)
+            data = json.loads(
+                text,
+                object_pairs_hook=self._no_repeats,
+                parse_float=Decimal,
+                parse_int=Decimal,
+                parse_constant=Decimal,
+            )
         except json.JSONDecodeError as error:
             raise KitError(path, f"not JSON: {error.msg}", error.lineno) from None
         params = data.get("techParams")
@@ -127,17 +153,15 @@ class Tech:
             raise KitError(path, f"no rule {key}")
         value = self.rules[key]
         line = self._json_line(key)
-        if isinstance(value, bool):
+        if isinstance(value, Decimal):
+            return _number(str(value), path, line, f"rule {key}")
+        if not isinstance(value, str):
             raise KitError(path, f"rule {key} is not a number", line)
-        if isinstance(value, (int, float)):
-            if not math.isfinite(value):
-                raise KitError(path, f"rule {key}: {value} is not a number", line)
-            return float(value)
         match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([munp]?)\s*", str(value))
         if not match:
             raise KitError(path, f"rule {key}: '{value}' is not a number", line)
         scale = {"": 1.0, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}[match.group(2)]
-        return _number(match.group(1), path, line, f"rule {key}") * scale
+        return _number(match.group(1), path, line, f"rule {key}", scale)
 
     def _no_repeats(self, pairs):
         """A JSON object whose keys are each given once, or twice with the same value."""
