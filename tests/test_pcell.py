@@ -32,10 +32,17 @@ def drawn(key, name, **params):
         return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
 
     body = region("PolyRes")
+    gate = region("GatPoly")
+    contacts = region("Cont")
+    diffusion = region("Activ").merged().overlapping(gate) - gate    # source and drain, not the tie ring
+    on_diffusion = contacts.inside(diffusion)
     out[key] = {
-        "cont": region("Cont").count(),
+        "cont": contacts.count(),
+        "diffusion_cont": on_diffusion.count(),
+        "diffusion_pieces": diffusion.count(),
+        "diffusion_pieces_contacted": diffusion.interacting(on_diffusion).count(),
         "body": body.count(),
-        "poly_pieces": (body + region("GatPoly")).merged().count(),
+        "poly_pieces": (body + gate).merged().count(),
         "body_outside_salblock": (body - region("SalBlock")).area(),
     }
 
@@ -44,6 +51,12 @@ refused("no_pcell", "nosuch")
 refused("no_parameter", "nmos", w="1u", wx="1u")
 refused("count_float", "nmos", w="1u", ng=2.0)
 refused("length_number", "nmos", w=1.0)
+
+# counts under their least, which refuse_traps would divide by
+refused("count_zero", "nmos", w="1u", ng=0)
+refused("count_negative_bends", "rppd", b=-1)
+refused("count_no_segments", "rsil", NumberOfSegments=0)
+drawn("count_one", "nmos", w="1u", ng=1)
 
 # MOS finger under 0.3 um and no multiple of 10 nm
 refused("mos_trap", "nmos", w="0.295u")
@@ -58,7 +71,9 @@ drawn("rfmos_at_limit", "rfnmosHV", w="0.72u", ng=2)
 
 # even b of 2 or more with ps of 0.4 um or more
 refused("bends_rppd", "rppd", b=2, ps="0.4u")
+refused("bends_rppd_far", "rppd", b=2, ps="1u")
 refused("bends_rhigh", "rhigh", b=4, ps="1u")
+refused("bends_rhigh_at_limit", "rhigh", b=2, ps="0.4u")
 drawn("bends_rhigh_under_limit", "rhigh", b=2, ps="0.395u")
 drawn("bends_rppd_odd", "rppd", b=1, ps="0.4u")
 drawn("bends_rppd_none", "rppd", b=0, ps="0.4u")
@@ -80,10 +95,18 @@ drawn("segments_rppd_apart", "rppd", b=1, NumberOfSegments=2, SegmentSpacing="1.
 drawn("segments_rsil_apart", "rsil", w="0.8u", NumberOfSegments=3, SegmentSpacing="0.805u")
 drawn("segments_rhigh_apart", "rhigh", b=1, ps="0.5u", NumberOfSegments=2, SegmentSpacing="1.505u")
 
+# rppd widens a body under rppd_minW (0.5 um) before it spaces the segments
+refused("rppd_widened", "rppd", w="0.4u", b=0, NumberOfSegments=2, SegmentSpacing="0.45u")
+drawn("rppd_widened_apart", "rppd", w="0.4u", b=0, NumberOfSegments=2, SegmentSpacing="0.505u")
+refused("rppd_wide_touch", "rppd", w="0.6u", b=0, NumberOfSegments=2, SegmentSpacing="0.6u")
+drawn("rppd_wide_apart", "rppd", w="0.6u", b=0, NumberOfSegments=2, SegmentSpacing="0.605u")
+
 # an error inside the kit's PCell, with the traps switched off in this script only
 traps = pcell.refuse_traps
 pcell.refuse_traps = lambda name, params: None
 refused("kit_error", "rppd", b=3, ps="0.4u")
+drawn("mos_broken", "nmos", w="0.295u")
+drawn("rfmos_broken", "rfnmosHV", w="0.71u", ng=2)
 pcell.refuse_traps = traps
 
 print(json.dumps(out))
@@ -118,37 +141,107 @@ def test_wrong_types_are_refused(placed):
     assert placed["count_float"]["cells_added"] == placed["length_number"]["cells_added"] == 0
 
 
+@pytest.mark.parametrize(
+    "case, words",
+    [
+        ("count_zero", ["ng = 0", "1 or more"]),
+        ("count_negative_bends", ["b = -1", "0 or more"]),
+        ("count_no_segments", ["NumberOfSegments = 0", "1 or more"]),
+    ],
+)
+def test_count_under_its_least_is_refused(placed, case, words):
+    result = placed[case]
+    assert result["refused"] is not None, f"{case} was drawn"
+    for word in words:
+        assert word in result["refused"]
+    assert result["cells_added"] == 0
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "1.2.3u", "", "abc", "nan", "inf", "1e999u", "1e-3u", "2.5 u", "2.5x",
+        pytest.param("1" + "0" * 400, id="400 digits"),
+    ],
+)
+def test_garbled_length_is_refused(text):
+    with pytest.raises(pcell.PCellError) as error:
+        pcell.microns(text)
+    assert f"'{text}'" in str(error.value)
+
+
+@pytest.mark.parametrize(
+    "text, um",
+    [("2.5u", 2.5), ("150n", 0.15), ("-2.54u", -2.54), (".5u", 0.5), ("0.6m", 600.0), ("2", 2e6), ("500p", 5e-4)],
+)
+def test_length_is_read(text, um):
+    assert pcell.microns(text) == pytest.approx(um)
+
+
+# Each trap's reason, which no other refusal prints, so that a case whose trap is taken out
+# fails even when a later trap or the kit's own error refuses it instead.
+MOS_TEN_NM = "a finger must be a multiple of 10 nm"
+RF_FINGER = "the RF PCells draw a finger under 0.36 um without source and drain contacts"
+RPPD_BENDS = "stops part-way with no resistor body and no second contact"
+RHIGH_BENDS = "draws the bends without SalBlock"
+NOTCH = "stops before its pSD fill"
+SHRINKING = "each further segment shorter than the one before"
+OVERLAP = "the segments' poly overlaps"
+KIT_ERROR = "failed part-way through drawing"
+
 TRAPS = {
-    "kit_error": ["failed part-way through drawing", "NameError"],
-    "mos_trap": ["w = '0.295u'", "0.3 um", "10 nm"],
-    "mos_trap_fingers": ["w = '0.45u'", "ng = 2", "0.225 um", "0.3 um"],
-    "mos_trap_default_w": ["w = '0.15u'", "ng = 4", "0.0375 um", "0.3 um"],
-    "rfmos_trap": ["w = '0.71u'", "ng = 2", "0.355 um", "0.36 um"],
-    "notch_rppd_low": ["b = 3", "ps = '0.365u'", "0.36 um", "0.67 um"],
-    "notch_rppd_high": ["b = 3", "ps = '0.665u'", "0.36 um", "0.67 um"],
-    "shrinking_rppd": ["NumberOfSegments = 2", "b = 2"],
-    "bends_rppd": ["b = 2", "ps = '0.4u'", "0.4 um"],
-    "bends_rhigh": ["b = 4", "ps = '1u'", "0.4 um"],
-    "segments_rppd": ["SegmentSpacing = '2u'", "2.54 um"],
-    "segments_rppd_touch": ["SegmentSpacing = '1.18u'", "1.18 um"],
-    "segments_rppd_left": ["SegmentSpacing = '-2.54u'", "2.54 um"],
-    "segments_rsil": ["SegmentSpacing = '0.8u'", "0.8 um"],
-    "segments_rhigh": ["SegmentSpacing = '1.5u'", "1.5 um"],
+    "kit_error": (KIT_ERROR, ["NameError"]),
+    "mos_trap": (MOS_TEN_NM, ["w = '0.295u'", "0.3 um"]),
+    "mos_trap_fingers": (MOS_TEN_NM, ["w = '0.45u'", "ng = 2", "0.225 um"]),
+    "mos_trap_default_w": (MOS_TEN_NM, ["w = '0.15u'", "ng = 4", "0.0375 um"]),
+    "rfmos_trap": (RF_FINGER, ["w = '0.71u'", "ng = 2", "0.355 um"]),
+    "notch_rppd_low": (NOTCH, ["b = 3", "ps = '0.365u'", "0.36 um", "0.67 um"]),
+    "notch_rppd_high": (NOTCH, ["b = 3", "ps = '0.665u'", "0.36 um", "0.67 um"]),
+    "shrinking_rppd": (SHRINKING, ["NumberOfSegments = 2", "b = 2"]),
+    "bends_rppd": (RPPD_BENDS, ["b = 2", "ps = '0.4u'", "under 0.4 um"]),
+    "bends_rppd_far": (RPPD_BENDS, ["b = 2", "ps = '1u'", "under 0.4 um"]),
+    "bends_rhigh": (RHIGH_BENDS, ["b = 4", "ps = '1u'", "under 0.4 um"]),
+    "bends_rhigh_at_limit": (RHIGH_BENDS, ["b = 2", "ps = '0.4u'", "under 0.4 um"]),
+    "segments_rppd": (OVERLAP, ["SegmentSpacing = '2u'", "2.54 um wide"]),
+    "segments_rppd_touch": (OVERLAP, ["SegmentSpacing = '1.18u'", "1.18 um wide"]),
+    "segments_rppd_left": (OVERLAP, ["SegmentSpacing = '-2.54u'", "2.54 um wide"]),
+    "segments_rsil": (OVERLAP, ["SegmentSpacing = '0.8u'", "0.8 um wide"]),
+    "segments_rhigh": (OVERLAP, ["SegmentSpacing = '1.5u'", "1.5 um wide"]),
+    "rppd_widened": (OVERLAP, ["SegmentSpacing = '0.45u'", "0.5 um wide"]),
+    "rppd_wide_touch": (OVERLAP, ["SegmentSpacing = '0.6u'", "0.6 um wide"]),
 }
 
 
 @pytest.mark.parametrize("case", sorted(TRAPS))
 def test_trap_is_refused_before_drawing(placed, case):
     result = placed[case]
+    reason, words = TRAPS[case]
     assert result["refused"] is not None, f"{case} was drawn"
-    for words in TRAPS[case]:
-        assert words in result["refused"]
+    assert reason in result["refused"]
+    for word in words:
+        assert word in result["refused"]
     assert result["cells_added"] == 0
 
 
-@pytest.mark.parametrize("case", ["mos_ten_nm", "mos_at_limit", "rfmos_at_limit"])
+def test_each_reason_is_printed_by_its_own_trap_only(placed):
+    for case, (reason, _) in TRAPS.items():
+        for other, (other_reason, _) in TRAPS.items():
+            if other_reason != reason:
+                assert reason not in (placed[other]["refused"] or ""), f"{other} prints the reason of {case}"
+
+
+@pytest.mark.parametrize("case", ["mos_ten_nm", "mos_at_limit", "rfmos_at_limit", "count_one"])
 def test_mos_just_inside_is_drawn_with_contacts(placed, case):
-    assert placed[case]["cont"] > 0
+    result = placed[case]
+    assert result["diffusion_cont"] > 0
+    assert result["diffusion_pieces_contacted"] == result["diffusion_pieces"] > 0
+
+
+@pytest.mark.parametrize("case", ["mos_broken", "rfmos_broken"])
+def test_mos_just_past_is_drawn_without_contacts_when_not_refused(placed, case):
+    result = placed[case]
+    assert result["diffusion_pieces"] > 0
+    assert result["diffusion_cont"] == 0
 
 
 @pytest.mark.parametrize(
@@ -161,6 +254,8 @@ def test_mos_just_inside_is_drawn_with_contacts(placed, case):
         ("notch_rppd_at_high", 1),
         ("segments_rppd_apart", 2),
         ("segments_rhigh_apart", 2),
+        ("rppd_widened_apart", 2),
+        ("rppd_wide_apart", 2),
     ],
 )
 def test_resistor_just_inside_is_drawn_whole(placed, case, segments):

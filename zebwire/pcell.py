@@ -1,5 +1,6 @@
 import contextlib
 import io
+import math
 import re
 import sys
 
@@ -14,6 +15,7 @@ LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
 
 COUNTS = {"ng", "nr_r", "b", "Nx", "Ny", "NumberOfSegments"}
+LEAST_COUNT = {"b": 0}   # bends may be none, every other count is at least 1
 
 HOW_TO_LOAD = (
     "run the generator inside `klayout -zz -r SCRIPT` with "
@@ -26,10 +28,10 @@ class PCellError(Exception):
 
 
 def library():
-    lib = db.Library.library_by_name(LIBRARY, TECHNOLOGY)
-    if lib is None:
+    found = db.Library.library_by_name(LIBRARY, TECHNOLOGY)
+    if found is None:
         raise PCellError(f"the {LIBRARY} library is not loaded: {HOW_TO_LOAD}")
-    return lib
+    return found
 
 
 def new_layout():
@@ -41,24 +43,27 @@ def new_layout():
 
 def microns(text):
     """'2.5u' -> 2.5; the PCells' own length strings."""
-    match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([munp]?)\s*", str(text))
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+))([munp]?)", str(text))
     if not match:
-        raise PCellError(f"'{text}' is not a length")
+        raise PCellError(f"'{text}' is not a length such as '2.5u'")
+    number = float(match.group(1))
+    if not math.isfinite(number):
+        raise PCellError(f"'{text}' is too large for a length")
     scale = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}[match.group(2)]
-    return float(match.group(1)) * scale
+    return number * scale
 
 
 def length(um):
     """2.5 -> '2.5u', rounded to the 5 nm grid."""
-    nm = round(um * 1000 / 5) * 5
-    return f"{nm / 1000:g}u"
+    nanometres = round(um * 1000 / 5) * 5
+    return f"{nanometres / 1000:g}u"
 
 
 def declared(name):
-    decl = library().layout().pcell_declaration(name)
-    if decl is None:
+    declaration = library().layout().pcell_declaration(name)
+    if declaration is None:
         raise PCellError(f"{LIBRARY} has no PCell '{name}'")
-    return {p.name: p for p in decl.get_parameters()}
+    return {parameter.name: parameter for parameter in declaration.get_parameters()}
 
 
 def place(layout, name, **params):
@@ -72,6 +77,9 @@ def place(layout, name, **params):
         if key in COUNTS:
             if isinstance(value, bool) or not isinstance(value, int):
                 raise PCellError(f"{name} {key} = {value!r}: a count must be an integer")
+            least = LEAST_COUNT.get(key, 1)
+            if value < least:
+                raise PCellError(f"{name} {key} = {value}: the count must be {least} or more")
         elif specs[key].type == db.PCellParameterDeclaration.TypeString and not isinstance(value, str):
             raise PCellError(f"{name} {key} = {value!r}: give it as a string, such as '2u'")
     refuse_traps(name, params)
@@ -95,10 +103,12 @@ def place(layout, name, **params):
 
 # KIT TRAPS
 def refuse_traps(name, params):
-    """Refuse the inputs for which the kit's PCells draw a broken device and go on.
+    """Refuse the inputs for which the kit's PCells draw a broken device.
 
-    Each limit below was seen broken by drawing the kit PCell in klayout -zz; a parameter
-    that the caller leaves out takes the PCell's declared default.
+    Some of these are drawn broken without a word, and the rest stop part-way with a Python
+    error that place() would also catch. Each limit was found by drawing the kit PCell in
+    klayout -zz on both sides of it. A parameter that the caller leaves out takes the PCell's
+    declared default.
     """
     specs = declared(name)
 
@@ -109,8 +119,8 @@ def refuse_traps(name, params):
         # the MOS PCells draw a finger under 0.3 um that is no multiple of 10 nm without any contact
         w, ng = value("w"), int(value("ng"))
         finger = microns(w) / ng
-        nm = round(finger * 1000, 6)
-        if finger < 0.3 and abs(nm / 10 - round(nm / 10)) > 1e-6:
+        nanometres = round(finger * 1000, 6)
+        if finger < 0.3 and abs(nanometres / 10 - round(nanometres / 10)) > 1e-6:
             raise PCellError(
                 f"{name} w = {w!r} with ng = {ng} is a finger width of {finger:g} um: under 0.3 um "
                 "a finger must be a multiple of 10 nm, or the PCell draws it without contacts"
@@ -125,15 +135,19 @@ def refuse_traps(name, params):
         w = microns(value("w"))
         b = int(value("b")) if "b" in specs else 0
         ps = microns(value("ps"))
-        # rppd and rhigh compare ps, floored to the 5 nm grid, with Sal_c + Sal_d
+        # rppd and rhigh compare ps, floored to the 5 nm grid, with Sal_c + Sal_d. rppd then
+        # stops with a Python error before its body, and rhigh draws its bends without SalBlock.
         rules = Tech()
         bend_space = rules.rule("Sal_c") + rules.rule("Sal_d")
         ps_grid = (ps / 0.005 + 0.001) // 1 * 0.005
         if b >= 2 and b % 2 == 0 and ps_grid >= bend_space - 1e-9:
-            broken = {"rppd": "no resistor body and no second contact", "rhigh": "bends without SalBlock"}
+            broken = {
+                "rppd": "stops part-way with no resistor body and no second contact",
+                "rhigh": "draws the bends without SalBlock",
+            }
             raise PCellError(
                 f"{name} b = {b} with ps = {value('ps')!r} ({ps:g} um): with an even b of 2 or more, "
-                f"ps must be under {bend_space:g} um, or the PCell draws {broken[name]}"
+                f"ps must be under {bend_space:g} um, or the PCell {broken[name]}"
             )
         segments = int(value("NumberOfSegments"))
         if segments >= 2:
@@ -143,6 +157,8 @@ def refuse_traps(name, params):
             spacing = microns(value("SegmentSpacing"))
             if abs(spacing) <= width + 1e-6:
                 formula = "(b+1)*w + b*ps" if "b" in specs else "w"
+                if name == "rppd":
+                    formula += f", w at least {rules.rule('rppd_minW'):g} um"
                 raise PCellError(
                     f"{name} SegmentSpacing = {value('SegmentSpacing')!r} ({spacing:g} um) with "
                     f"NumberOfSegments = {segments}: a segment is {width:g} um wide ({formula}), so "
@@ -151,7 +167,7 @@ def refuse_traps(name, params):
                 )
 
         if name == "rppd" and b >= 2:
-            # rppd stops part-way through its pSD notch fill here and leaves no label
+            # rppd stops with a Python error part-way through its pSD notch fill here
             if 0.36 + 1e-9 < ps_grid < 0.67 - 1e-9:
                 raise PCellError(
                     f"rppd b = {b} with ps = {value('ps')!r} ({ps:g} um): with b of 2 or more, ps must "

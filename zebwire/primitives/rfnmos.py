@@ -28,8 +28,6 @@ def strap_width(tech, layer, current_ma, net, available=None, least=BAR_MIN):
             f"net {net}: {current_ma:g} mA needs {width:g} um of {layer}, "
             f"only {available:g} um fits"
         )
-    if capacity(tech, layer, width) < current_ma - 1e-12:
-        raise StrapError(f"net {net}: {width:g} um of {layer} carries under {current_ma:g} mA")
     return width
 
 
@@ -71,9 +69,11 @@ def rfnmos(layout, name, w, l, finger_width, current_ma, nets=None, gate_side="b
     if not least_length <= l <= most_length:
         raise ValueError(f"{name}: l {l:g} um outside {least_length:g} to {most_length:g} um")
     fingers = w / finger_width
-    if abs(fingers - round(fingers)) > 1e-6 or round(fingers) < 1:
+    if not math.isfinite(fingers) or abs(fingers - round(fingers)) > 1e-6 or round(fingers) < 1:
         raise ValueError(f"{name}: w {w:g} um is no whole number of {finger_width:g} um fingers")
     fingers = round(fingers)
+    if not math.isfinite(current_ma):
+        raise ValueError(f"{name}: current {current_ma} mA is not a number")
     if current_ma < 0:
         raise ValueError(f"{name}: current {current_ma:g} mA is negative")
 
@@ -223,8 +223,14 @@ def device_shape(layout, variant, tech):
     stripes = boxes(layout, variant, tech, "Metal2")
     poly = boxes(layout, variant, tech, "GatPoly", merged=False)
     rings = [polygon for polygon in region(layout, variant, tech, "Activ").merged().each() if polygon.holes() == 1]
-    columns = sorted((box for box in poly if box.height > box.width), key=lambda box: box.left)
-    if not stripes or len(rings) != 1 or len(columns) != 2:
+    if not stripes:
+        raise pcell.PCellError(f"{variant.name}: the PCell has no Metal2 stripes")
+
+    # The gate columns are told from the gates by lying beside the stripes, because a gate
+    # longer than its finger is wide is also taller than it is wide.
+    columns = sorted((box for box in poly if box.right <= stripes[0].left or box.left >= stripes[0].right),
+                     key=lambda box: box.left)
+    if len(rings) != 1 or len(columns) != 2:
         raise pcell.PCellError(f"{variant.name}: the PCell's stripes, gate columns or tie ring are not where expected")
     ring = Box.of(rings[0].bbox().to_dtype(layout.dbu))
     hole = pcell.db.Polygon(list(rings[0].each_point_hole(0))).bbox().to_dtype(layout.dbu)
