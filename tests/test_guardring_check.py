@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import subprocess
 import sys
@@ -22,6 +23,7 @@ SECOND = (2.5, 0.0, 3.0, 2.0)
 HOLE = (-1.0, -1.0, 4.0, 3.0)      # the outer ring's hole, 1 um clear of both channels
 WIDTH = 0.5                        # of the ring's diffusion and Metal1
 PSD_OVER = 0.1                     # pSD past the ring's diffusion, outwards
+CONTACT = 0.16                     # Cnt_a
 
 
 @pytest.fixture(scope="module")
@@ -46,6 +48,27 @@ def frame(layout, hole, width):
     return region(layout, (left - width, bottom - width, right + width, top + width)) - region(layout, hole)
 
 
+def ring_contacts(hole, width, pitch):
+    """Contacts centred on the ring's middle line, at most pitch apart centre to centre, one on
+    each corner."""
+    left, bottom, right, top = hole
+    left, bottom, right, top = left - width / 2, bottom - width / 2, right + width / 2, top + width / 2
+    corners = [(left, bottom), (right, bottom), (right, top), (left, top)]
+    centres = []
+    for (x0, y0), (x1, y1) in zip(corners, corners[1:] + corners[:1]):
+        steps = max(1, math.ceil(round(math.hypot(x1 - x0, y1 - y0) / pitch, 6)))
+        centres += [(x0 + (x1 - x0) * i / steps, y0 + (y1 - y0) * i / steps) for i in range(steps)]
+    half = CONTACT / 2
+    return [(round(x - half, 3), round(y - half, 3), round(x + half, 3), round(y + half, 3)) for x, y in centres]
+
+
+def top_side_gap(hole, width, start, length):
+    """Contacts on the top side on both sides of a bare stretch from x = start, length long."""
+    y = hole[3] + width / 2
+    return [(start - CONTACT, y - CONTACT / 2, start, y + CONTACT / 2),
+            (start + length, y - CONTACT / 2, start + length + CONTACT, y + CONTACT / 2)]
+
+
 class Drawing:
     def __init__(self, tech, name=CELL):
         self.tech = tech
@@ -63,8 +86,10 @@ class Drawing:
         self.put("GatPoly", region(self.layout, box), cell)
 
     def ring(self, hole=HOLE, width=WIDTH, cell=None, diffusion=True, psd=True, metal=True,
-             diffusion_gap=None, metal_gap=None):
-        """A ptap ring: Activ under pSD, Metal1 over it; a gap is a box cut out of one layer."""
+             diffusion_gap=None, metal_gap=None, contacts=True, bare=(), extra_contacts=()):
+        """A ptap ring: Activ under pSD, Metal1 over it, contacts one Cnt_a + Cnt_b pitch apart
+        along it; a gap is a box cut out of one layer, and contacts overlapping a bare box are
+        left out."""
         body = frame(self.layout, hole, width)
         if diffusion:
             cut = region(self.layout, diffusion_gap) if diffusion_gap else db.Region()
@@ -74,9 +99,14 @@ class Drawing:
         if metal:
             cut = region(self.layout, metal_gap) if metal_gap else db.Region()
             self.put("Metal1", body - cut, cell)
+        if contacts:
+            pitch = self.tech.rule("Cnt_a") + self.tech.rule("Cnt_b")
+            placed = region(self.layout, *ring_contacts(hole, width, pitch))
+            placed = placed.not_interacting(region(self.layout, *bare)) if bare else placed
+            self.put("Cont", placed + region(self.layout, *extra_contacts), cell)
 
-    def check(self, rec=None):
-        return guardring.check(self.layout, self.top, rec or record(), self.tech)
+    def check(self, given=None):
+        return guardring.check(self.layout, self.top, given or record(), self.tech)
 
     def write(self, path):
         self.layout.write(str(path))
@@ -152,6 +182,33 @@ def test_ring_around_one_of_two_devices_fails(tech, enclosed, order):
     failures = drawing.check()
     assert failing(failures, "tap") and len(failures) == 1
     assert any("holds 1 of them" in line for line in failures), failures
+
+
+# THE BEST HOLE OF SEVERAL
+THIRD = (6.5, 0.0, 7.0, 2.0)
+APART = (-1.0, -1.0, 4.0, 3.0)       # around FIRST and SECOND
+ALONE = (5.5, -1.0, 8.0, 3.0)        # around THIRD, level with APART, so merging orders the rings by x
+
+
+@pytest.mark.parametrize("drawn_first", ["pair ring", "lone ring"])
+@pytest.mark.parametrize("pair_side", ["left", "right"])
+def test_best_hole_counts_the_fullest_ring(tech, drawn_first, pair_side):
+    drawing = Drawing(tech)
+    if pair_side == "left":
+        channels, pair_hole, lone_hole = [FIRST, SECOND, THIRD], APART, ALONE
+    else:
+        mirrored = lambda box: (7.0 - box[2], box[1], 7.0 - box[0], box[3])    # noqa: E731
+        channels = [mirrored(box) for box in (FIRST, SECOND, THIRD)]
+        pair_hole, lone_hole = mirrored(APART), mirrored(ALONE)
+    for box in channels:
+        drawing.channel(box)
+    holes = [pair_hole, lone_hole] if drawn_first == "pair ring" else [lone_hole, pair_hole]
+    for hole in holes:
+        drawing.ring(hole=hole, width=0.4)
+    failures = drawing.check()
+    assert failing(failures, "tap") and len(failures) == 1
+    assert "all 3 device channels" in failures[0]
+    assert failures[0].endswith("the best p+ tap (Activ and pSD outside NWell) hole holds 2 of them"), failures
 
 
 # PER-INSTANCE RINGS, AS THE rfnmosHV PCELL DRAWS THEM
@@ -247,6 +304,93 @@ def test_channel_just_inside_the_ring_passes(tech, side):
     assert drawing.check() == []
 
 
+# CONTACTS ALONG THE RING
+def gap_drawing(tech, gaps):
+    """The clean pair whose ring has bare stretches on its top side, each (start, length) in um."""
+    drawing = Drawing(tech)
+    drawing.channel(FIRST)
+    drawing.channel(SECOND)
+    y0, y1 = HOLE[3], HOLE[3] + WIDTH
+    bare = [(start - CONTACT, y0, start + length + CONTACT, y1) for start, length in gaps]
+    flanks = [box for start, length in gaps for box in top_side_gap(HOLE, WIDTH, start, length)]
+    drawing.ring(bare=bare, extra_contacts=flanks)
+    return drawing
+
+
+def stretch_failure(failures):
+    assert len(failures) == 1, failures
+    assert failures[0].startswith(f"guardring: {CELL}: tap ring has "), failures
+    return failures[0]
+
+
+def test_contact_bound_is_two_kit_pitches(tech):
+    # Cnt_a 0.16 um and Cnt_b 0.18 um in the PCell library's technology file
+    assert guardring.contact_bound(tech) == pytest.approx(2 * (0.16 + 0.18))
+    assert guardring.contact_bound(tech) == pytest.approx(2 * (tech.rule("Cnt_a") + tech.rule("Cnt_b")))
+
+
+def test_bare_stretch_at_the_bound_passes(tech):
+    assert gap_drawing(tech, [(0.5, guardring.contact_bound(tech))]).check() == []
+
+
+def test_bare_stretch_just_past_the_bound_fails(tech):
+    bound = guardring.contact_bound(tech)
+    line = stretch_failure(gap_drawing(tech, [(0.5, bound + 0.001)]).check())
+    assert f"longer than {bound:g} um" in line
+    assert f"at least {bound + 0.001:.3f} um" in line
+
+
+def test_reported_stretch_against_a_hand_measure(tech):
+    # a 3 um stretch from x = 0.2 on the top side, whose middle line is at y = 3.0 + 0.5 / 2
+    line = stretch_failure(gap_drawing(tech, [(0.2, 3.0)]).check())
+    assert "1 stretch(es)" in line
+    assert "at least 3.000 um, near (1.700, 3.250)" in line
+
+
+@pytest.mark.parametrize("gaps", [[(-0.8, 1.0), (0.6, 2.0)], [(-0.8, 2.0), (1.6, 1.0)]],
+                         ids=["longer on the right", "longer on the left"])
+def test_longest_of_two_stretches_is_reported(tech, gaps):
+    line = stretch_failure(gap_drawing(tech, gaps).check())
+    assert "2 stretch(es)" in line and "at least 2.000 um" in line
+
+
+def test_side_without_contacts_fails(tech):
+    drawing = Drawing(tech)
+    drawing.channel(FIRST)
+    drawing.channel(SECOND)
+    drawing.ring(bare=[(HOLE[0] - WIDTH, HOLE[1], HOLE[0], HOLE[3])])       # the left side, corners kept
+    line = stretch_failure(drawing.check())
+    # between the corner contacts, whose centres are on the ring's middle line
+    assert f"at least {HOLE[3] - HOLE[1] + WIDTH - CONTACT:.3f} um" in line
+
+
+def test_corner_without_contacts_fails(tech):
+    drawing = Drawing(tech)
+    drawing.channel(FIRST)
+    drawing.channel(SECOND)
+    left, bottom = HOLE[0] - WIDTH, HOLE[1] - WIDTH
+    drawing.ring(bare=[(left, bottom, left + 1.0, bottom + 1.0)])
+    stretch_failure(drawing.check())
+
+
+def test_ring_without_contacts_fails(tech):
+    drawing = Drawing(tech)
+    drawing.channel(FIRST)
+    drawing.channel(SECOND)
+    drawing.ring(contacts=False)
+    assert drawing.check() == [f"guardring: {CELL}: tap ring has no contact to its Metal1 strap"]
+
+
+def test_contacts_without_the_strap_do_not_tie(tech):
+    drawing = Drawing(tech)
+    drawing.channel(FIRST)
+    drawing.channel(SECOND)
+    drawing.ring(metal=False)
+    failures = drawing.check()
+    assert failing(failures, "Metal1")
+    assert f"guardring: {CELL}: tap ring has no contact to its Metal1 strap" in failures
+
+
 # NWELL
 def test_tap_inside_nwell_does_not_count(tech):
     drawing = clean(tech)
@@ -284,6 +428,18 @@ def test_record_without_ring_key_cannot_run(tech):
 def test_record_of_another_cell_cannot_run(tech):
     with pytest.raises(guardring.CannotRun):
         clean(tech).check(record("guardring_unknown_cell.json"))
+
+
+@pytest.mark.parametrize("case, words", [
+    ("guardring_ring_around_nothing.json", "a ring is asked around no devices"),
+    ("guardring_instance_without_w.json", "instance 0 has no number 'w'"),
+    ("guardring_instance_without_l.json", "instance 0 has no number 'l'"),
+    ("guardring_instance_without_ng.json", "instance 0 has no number 'ng'"),
+    ("guardring_instance_ng_text.json", "instance 0 has no number 'ng'"),
+])
+def test_record_that_cannot_be_judged_cannot_run(tech, case, words):
+    with pytest.raises(guardring.CannotRun, match=words):
+        clean(tech).check(record(case))
 
 
 # THE COMMAND LINE
@@ -339,6 +495,28 @@ def test_cli_every_pair_is_reported(tech, clean_gds, tmp_path):
     assert code == 2 and lines[0] == "guardring: pair: pass" and "cannot run" in lines[1]
 
 
+@pytest.fixture
+def three_kinds(tech, clean_gds, tmp_path):
+    """A GDS that passes, one that fails and one that cannot be read, each with its status."""
+    drawing = Drawing(tech)
+    drawing.channel(FIRST)
+    drawing.channel(SECOND)
+    bare = drawing.write(tmp_path / "bare.gds")
+    return {"pass": (clean_gds, 0), "fail": (bare, 1), "cannot run": (tmp_path / "none.gds", 2)}
+
+
+@pytest.mark.parametrize("first, second", [
+    ("pass", "fail"), ("fail", "pass"),
+    ("pass", "cannot run"), ("cannot run", "pass"),
+    ("fail", "cannot run"), ("cannot run", "fail"),
+])
+def test_cli_exits_with_the_worst_status_in_any_order(three_kinds, first, second):
+    pairs = [three_kinds[first], three_kinds[second]]
+    code, lines, _ = run(*[item for gds, _ in pairs for item in (gds, CASES / "guardring_pair.json")])
+    assert code == max(status for _, status in pairs)
+    assert len(lines) == 2
+
+
 def test_cli_missing_gds_cannot_run(tmp_path):
     code, lines, _ = run(tmp_path / "missing.gds", CASES / "guardring_pair.json")
     assert code == 2 and "cannot run" in lines[0] and "missing" in lines[0]
@@ -357,6 +535,11 @@ def test_cli_unreadable_gds_cannot_run(tmp_path):
     "guardring_ring_not_bool.json",
     "guardring_no_devices_key.json",
     "guardring_unknown_cell.json",
+    "guardring_ring_around_nothing.json",
+    "guardring_instance_without_w.json",
+    "guardring_instance_without_l.json",
+    "guardring_instance_without_ng.json",
+    "guardring_instance_ng_text.json",
     "missing.json",
 ])
 def test_cli_bad_record_cannot_run(clean_gds, case):
@@ -402,3 +585,4 @@ print(json.dumps(out))
     out = klayout(code)
     assert out["clean"] == []
     assert len(out["open"]) == 1 and "Metal1 ring not closed" in out["open"][0]
+    assert out["db"] == "pya"

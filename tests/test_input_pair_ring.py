@@ -37,10 +37,17 @@ def test_clean_input_pair_passes(tmp_path):
     assert result.stdout.strip() == "guardring: input_pair: pass"
 
 
-@pytest.mark.parametrize("fault", ["input_pair_ring_removed", "input_pair_ring_gap"])
+PLANTED = {
+    "input_pair_ring_removed": "guardring: input_pair: tap ring not closed",
+    "input_pair_ring_gap": "guardring: input_pair: tap ring not closed",
+    "input_pair_ring_contacts_removed": "guardring: input_pair: tap ring has 1 stretch(es) without contacts",
+}
+
+
+@pytest.mark.parametrize("fault", sorted(PLANTED))
 def test_planted_ring_faults_fail(tmp_path, fault):
     patch = FAULTS / f"{fault}.patch"
     assert patch.read_text().startswith("# deliberate test bug")
     result = build_and_check(tmp_path, patch)
     assert result.returncode == 1, result.stdout + result.stderr
-    assert "guardring: input_pair: tap ring not closed" in result.stdout
+    assert PLANTED[fault] in result.stdout

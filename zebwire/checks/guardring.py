@@ -13,6 +13,12 @@ NAME = "guardring"
 
 PASS, FAIL, CANNOT_RUN = 0, 1, 2
 
+# A stretch of tap ring up to two contact pitches (Cnt_a + Cnt_b each) long may lack contacts.
+# That is one lost position of the ptap1 PCell's own row, and two lost side by side leave 2.5
+# pitches and fail. The kit's latch-up rules (LU.c1, LU.d1) allow 6 um of tie beyond a contact,
+# which would leave a whole side of a small ring bare.
+CONTACT_PITCHES = 2
+
 
 class CannotRun(Exception):
     """The check cannot judge this cell: its inputs are missing, garbled or hold nothing to judge."""
@@ -124,6 +130,29 @@ def best_hole(region, channels):
     return None, most
 
 
+def contact_bound(tech):
+    """um: the longest stretch of tap ring that may lie between two contacts."""
+    return CONTACT_PITCHES * (tech.rule("Cnt_a") + tech.rule("Cnt_b"))
+
+
+def contact_stretches(ring, contacts, bound):
+    """Stretches of ring farther than bound/2 (in x and in y) from every contact, longest first,
+    each as (length, polygon) in the ring's units.
+
+    Growing each contact by bound/2 covers the ring between two contacts up to bound apart, so
+    what is left of the ring lies in a longer stretch. The length is the mean of what is left
+    along the ring's inner and outer edges, plus the bound.
+    """
+    half = bound // 2
+    left = (ring - contacts.sized(half, half, 2)).merged()
+    outline = ring.edges()
+    found = []
+    for polygon in left.each():
+        along = (db.Region(polygon).edges() & outline).length() / 2
+        found.append((along + 2 * half, polygon))
+    return sorted(found, key=lambda item: -item[0])
+
+
 def _cell_of(layout, cell):
     if isinstance(cell, str):
         found = layout.cell(cell)
@@ -156,6 +185,8 @@ def check(layout, cell, record, tech=None):
         psd = flat(layout, cell, tech, "pSD")
         nwell = flat(layout, cell, tech, "NWell")
         metal1 = flat(layout, cell, tech, "Metal1")
+        contact = flat(layout, cell, tech, "Cont")
+        bound = contact_bound(tech)
     except KitError as error:
         raise CannotRun(f"cell {name}: {error}") from None
 
@@ -185,7 +216,27 @@ def check(layout, cell, record, tech=None):
         failures.append(
             f"{NAME}: {name}: {kind} ring not closed around all {count} device channels: {why}"
         )
+    if ring is not None:
+        failures += _contact_failures(layout, name, db.Region(ring), contact & metal1, bound)
     return failures
+
+
+def _contact_failures(layout, name, ring, contacts, bound):
+    """A tap is a substrate tie only where a contact joins it to the Metal1 strap."""
+    joined = (contacts & ring).merged()
+    if joined.is_empty():
+        return [f"{NAME}: {name}: tap ring has no contact to its Metal1 strap"]
+    bound_dbu = int(round(bound / layout.dbu))
+    stretches = contact_stretches(ring, joined, bound_dbu)
+    if not stretches:
+        return []
+    length, polygon = stretches[0]
+    where = polygon.bbox().center().to_dtype(layout.dbu)
+    return [
+        f"{NAME}: {name}: tap ring has {len(stretches)} stretch(es) without contacts longer than "
+        f"{bound:g} um ({CONTACT_PITCHES} contact pitches); the longest is at least "
+        f"{length * layout.dbu:.3f} um, near ({where.x:.3f}, {where.y:.3f})"
+    ]
 
 
 # COMMAND LINE
