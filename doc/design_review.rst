@@ -1,18 +1,19 @@
 Design review findings
 ======================
 
-This table lists the findings of Design review of the LNA plan against the
-plan in Zebwire architecture, what the plan now does about each one, and the
-test or run that will catch it if it comes back. DR1 to DR11 come from the
-review's first table, DR12 to DR16 from its section Second look at the fixes,
-and DR17 from Found by probe after the review. DR18 and DR19 are the cases of
-the issue "Cases from a second review of the plan", which read the plan
-against the specification without simulation. Both hold for the plan as
-written. The figures are the review's hand and probe values, kept where a
-test needs them.
+The LNA is an inductively degenerated cascode for 880 to 915 MHz in the 3.3 V devices, fed by a
+PTAT and CTAT current reference and followed by a degenerated pair that turns its output
+differential. Its plan, Zebwire architecture, was reviewed against the specification before any
+design work, in Design review of the LNA plan. This table keeps each finding of that review with
+its severity, what the plan now does about it, and the test or run that will catch it if it comes
+back. DR1 to DR11 come from the review's first table, DR12 to DR16 from its section Second look
+at the fixes, and DR17 from its section Found by probe after the review. DR18 and DR19 come from
+the issue "Cases from a second review of the plan", which read the plan against the
+specification without simulation. The figures are the review's hand and probe values, kept where
+a test needs them.
 
-No row is covered by a test in the repository yet. The last column names the
-issue that will build each test or run.
+No row is covered by a test in the repository yet. The last column names the issue that will
+build each test or run.
 
 .. list-table::
    :header-rows: 1
@@ -24,254 +25,219 @@ issue that will build each test or run.
      - fix (or the reason for none)
      - test or run that covers it
    * - DR1
-     - A plain rppd beta-multiplier reference climbs 25 to 49 % from 27 to
-       125 °C, and 42 to 73 % at ff with bcs resistors at 125 °C, because
-       rppd's 170 ppm/K is far too small against the mobility term. Every
-       branch copies the rise, so the 5.10 mA budget grows to 6.4 to 8.8 mA
-       against the specification's 6 mA supply row, and the doubled-mirror
-       fault is hidden.
+     - A plain rppd beta-multiplier reference climbs 25 to 49 % from 27 to 125 °C, and 42 to
+       73 % at ff with bcs resistors at 125 °C, because rppd's 170 ppm/K is far too small
+       against the mobility term. Every branch copies the rise, so the 5.10 mA budget grows to
+       6.4 to 8.8 mA against the specification's 6 mA supply row, and the doubled-mirror fault
+       is hidden.
      - blocker
-     - The reference sums a PTAT loop and a CTAT branch (Vgs across rppd),
-       and the ratio of the two rppd values sets the slope. The typical total
-       is 4.90 mA. The worst supply current is taken from simulation, never
-       assumed, and must stay at or below 5.8 mA. The replica is cascoded to
-       M1's drain voltage.
-     - The op bench on the schematic at the nine lock points and at ss with
-       bcs and ff with bcs at 125 °C, before layout, and the tempco bench.
-       Built by the issue "LNA sizing code, schematic and bias chain".
+     - The reference sums a PTAT loop and a CTAT branch (Vgs across rppd), and the ratio of the
+       two rppd values sets the slope. The typical total is 4.90 mA. The worst supply current is
+       taken from simulation, never assumed, and must stay at or below 5.8 mA. The replica is
+       cascoded to M1's drain voltage.
+     - The op bench on the schematic at the nine lock points and at ss with bcs and ff with bcs
+       at 125 °C, before layout, and the tempco bench. Built by the issue "LNA sizing code,
+       schematic and bias chain".
    * - DR2
-     - At -20 dBm the matched port sees 31.6 mV peak. With 18 dB of gain the
-       output at 1 dB compression is 224 mV differential, and 1 pF is 177 Ω,
-       so each side must swing 0.63 mA. A pair delivers about 0.93 of its
-       tail at 1 dB, so a 1.3 mA converter compresses near -21.4 dBm, and
-       every dB of gain above 18 makes it worse. A sharp Ld tank gives 31 to
+     - At -20 dBm the matched port sees 31.6 mV peak. With 18 dB of gain the output at 1 dB
+       compression is 224 mV differential, and 1 pF is 177 Ω, so each side must swing 0.63 mA. A
+       pair delivers about 0.93 of its tail at 1 dB, so a 1.3 mA converter compresses near
+       -21.4 dBm, and every dB of gain above 18 makes it worse. A sharp Ld tank gives 31 to
        41 dB and drags P1dB to about -34 dBm.
      - blocker
-     - The converter tail is sized from the output swing at the greatest
-       gain, at least 2.2 mA in the review's fix, and is now chosen by the
-       sizing search of DR12 within the gain window of DR13. The sizing code
-       prints the P1dB bound and the greatest gain. The centre-tapped
-       inductor3 fallback was dropped again under DR14.
-     - The p1db bench at ff and -40 °C (greatest gain) and at ss and 125 °C,
-       held against the sizing table's P1dB bound. The bench is built by
-       the issue "LNA RF benches on the schematic", and the sizing table by
-       the issue "LNA sizing code, schematic and bias chain".
+     - The converter tail is sized from the output swing at the greatest gain, at least 2.2 mA
+       in the review's fix, and is now chosen by the sizing search of DR12 within the gain
+       window of DR13. The sizing code prints the P1dB bound and the greatest gain. The
+       centre-tapped inductor3 fallback was dropped again under DR14.
+     - The p1db bench at ff and -40 °C (greatest gain) and at ss and 125 °C, held against the
+       sizing table's P1dB bound. The bench is built by the issue "LNA RF benches on the
+       schematic", and the sizing table by the issue "LNA sizing code, schematic and bias
+       chain".
    * - DR3
-     - With a small Cex, Ls = Rs/ωT comes to about 0.9 nH and M1 carries
-       6.1 mA peak of RF current at -20 dBm, more than its bias, so M1 clips.
+     - With a small Cex, Ls = Rs/ωT comes to about 0.9 nH and M1 carries 6.1 mA peak of RF
+       current at -20 dBm, more than its bias, so M1 clips.
      - major
-     - Cex has a lower bound that keeps M1's RF current under 0.8 of its
-       bias, and an upper bound that keeps ωT_eff/ω0 at 3 or more. DR15
-       names the corner of each bound.
-     - A sizing table row, built by the issue "LNA sizing code, schematic and
-       bias chain", and the p1db bench, built by the issue "LNA RF benches on
-       the schematic".
+     - Cex has a lower bound that keeps M1's RF current under 0.8 of its bias, and an upper
+       bound that keeps ωT_eff/ω0 at 3 or more. DR15 names the corner of each bound.
+     - A sizing table row, built by the issue "LNA sizing code, schematic and bias chain", and
+       the p1db bench, built by the issue "LNA RF benches on the schematic".
    * - DR4
-     - The plan read gain at v(rfin), the chip pin behind Lg. The pin swings
-       2.3 to 5.8 times more than the 50 Ω port, so the gain reads 7 to
-       15 dB low, and tuning against it would raise the real gain and lower
-       P1dB.
+     - The plan read gain at v(rfin), the chip pin behind Lg. The pin swings 2.3 to 5.8 times
+       more than the 50 Ω port, so the gain reads 7 to 15 dB low, and tuning against it would
+       raise the real gain and lower P1dB.
      - major
      - The benches call the port node rfport and take gain there.
-     - The rf bench prints v(rfin)/v(rfport) at tt, held to the hand value of
-       about 2.3 at Cex 0.8 pF. Built by the issue "LNA RF benches on the
-       schematic".
+     - The rf bench prints v(rfin)/v(rfport) at tt, held to the hand value of about 2.3 at Cex
+       0.8 pF. Built by the issue "LNA RF benches on the schematic".
    * - DR5
-     - The NF budget had no converter term. Once P1dB limits the gain ahead
-       of the pair, the converter adds about 0.3 to F-1, and at 125 °C
-       (device noise at 398 K, NF referred to 290 K) a 1.2 mA tail reaches
-       3.85 dB against the 3.5 dB NF row.
+     - The NF budget had no converter term. Once P1dB limits the gain ahead of the pair, the
+       converter adds about 0.3 to F-1, and at 125 °C (device noise at 398 K, NF referred to
+       290 K) a 1.2 mA tail reaches 3.85 dB against the 3.5 dB NF row.
      - major
-     - The sizing code keeps a term-by-term NF budget at ss and 125 °C with
-       the converter in it. The bias resistor is at least 20 kΩ.
-     - The noise bench at ss and ff at 125 °C, printing the contribution of
-       each device. Built by the issue "LNA RF benches on the schematic".
+     - The sizing code keeps a term-by-term NF budget at ss and 125 °C with the converter in it.
+       The bias resistor is at least 20 kΩ.
+     - The noise bench at ss and ff at 125 °C, printing the contribution of each device. Built
+       by the issue "LNA RF benches on the schematic".
    * - DR6
-     - A tank whose Q is set by the spiral alone (8 to 10) ripples 0.63 dB
-       over 880 to 915 MHz when centred and 1.31 dB when its centre moves by
-       1 %. Corners move MIM by 10 % and junction capacitance by 8 %, and
-       extraction adds more.
+     - A tank whose Q is set by the spiral alone (8 to 10) ripples 0.63 dB over 880 to 915 MHz
+       when centred and 1.31 dB when its centre moves by 1 %. Corners move MIM by 10 % and
+       junction capacitance by 8 %, and extraction adds more.
      - major
-     - An rppd shunt across Ld brings the loaded Q to 4 or less (0.60 dB of
-       ripple at a 3 % shift), and Ld is sized on the extracted node.
-     - The rf bench at ss with wcs and ff with bcs, at -40 and 125 °C, on the
-       extracted netlist. The bench and its crossings are built by the issue "LNA RF benches on the schematic". The run on the extracted netlist
-       waits for a later issue (extraction) and a later issue (LNA layout).
+     - An rppd shunt across Ld brings the loaded Q to 4 or less (0.60 dB of ripple at a 3 %
+       shift), and Ld is sized on the extracted node.
+     - The rf bench at ss with wcs and ff with bcs, at -40 and 125 °C, on the extracted netlist.
+       The bench and its crossings are built by the issue "LNA RF benches on the schematic". The
+       run on the extracted netlist waits for a later issue (extraction) and a later issue (LNA
+       layout).
    * - DR7
-     - The lvs catch of "Ld one turn short" was doubted, on the reading that
-       the kit's LVS compares inductor2 by w, s and d only. The review then
-       records a run of ``signoff run --only lvs`` on a spiral test cell, in
-       which signoff used the kit's extraction for inductor2 and compared
-       nr_r (two turns drawn against three in the schematic failed, three
+     - The lvs catch of "Ld one turn short" was doubted, on the reading that the kit's LVS
+       compares inductor2 by w, s and d only. The review then records a run of ``signoff run
+       --only lvs`` on a spiral test cell, in which signoff used the kit's extraction for
+       inductor2 and compared nr_r (two turns drawn against three in the schematic failed, three
        against three passed). The premise was wrong and the lvs catch holds.
      - minor
-     - The fault keeps its lvs entry and gains a spec:gain entry, judged
-       through our extraction's nr_r as read from the layout.
-     - A test that changes nr_r in the layout only and sees the extracted
-       netlist change, built by the issue "Octagonal spiral primitive and its
-       lumped model". The two fault entries come with a later issue
-       (faults).
+     - The fault keeps its lvs entry and gains a spec:gain entry, judged through our
+       extraction's nr_r as read from the layout.
+     - A test that changes nr_r in the layout only and sees the extracted netlist change, built
+       by the issue "Octagonal spiral primitive and its lumped model". The two fault entries
+       come with a later issue (faults).
    * - DR8
-     - At the plan's sizes, M1 at half width moves NF by less than 0.1 dB at
-       every corner and fails S11 only at 125 °C. With the replica halved as
-       well, S11 stays at -12 to -15 dB and nothing fails.
+     - At the plan's sizes, M1 at half width moves NF by less than 0.1 dB at every corner and
+       fails S11 only at 125 °C. With the replica halved as well, S11 stays at -12 to -15 dB and
+       nothing fails.
      - blocker
-     - The fault is planted in M1 alone. A spec:ripple entry is added
-       (ripple rises from 0.3 to 1.6 to 1.9 dB in the probe). The spec:nf
-       entry stays and is listed as a miss if it misses. The sizing code
-       prints the half-width figures.
-     - Three fault entries (s11, nf, ripple). The benches that judge them are
-       built by the issue "LNA RF benches on the schematic", and the
-       half-width figures by the issue "LNA sizing code, schematic and bias
-       chain". The entries on the laid-out block come with a later issue
-       (faults).
+     - The fault is planted in M1 alone. A spec:ripple entry is added (ripple rises from 0.3 to
+       1.6 to 1.9 dB in the probe). The spec:nf entry stays and is listed as a miss if it
+       misses. The sizing code prints the half-width figures.
+     - Three fault entries (s11, nf, ripple). The benches that judge them are built by the issue
+       "LNA RF benches on the schematic", and the half-width figures by the issue "LNA sizing
+       code, schematic and bias chain". The entries on the laid-out block come with a later
+       issue (faults).
    * - DR9
-     - Each fault rebuilt the whole tree. At 8 minutes a build on 2 cores the
-       faults alone take about 40 minutes, and the 2-core CI run does not end
-       within its 60 minutes.
+     - Each fault rebuilt the whole tree. At 8 minutes a build on 2 cores the faults alone take
+       about 40 minutes, and the 2-core CI run does not end within its 60 minutes.
      - major
-     - A fault's build remakes only the default LNA cell. The p1db short form
-       is set from the measured time of one amplitude. The CI table holds
-       measured times only.
-     - A whole CI run pinned to 2 cores and timed, once the LNA is laid out,
-       by a later issue (CI timing on 2 cores). The first measured points,
-       of the primitives alone on 8 cores and pinned to 2, are in the note
-       CI run times.
+     - A fault's build remakes only the default LNA cell. The p1db short form is set from the
+       measured time of one amplitude. The CI table holds measured times only.
+     - A whole CI run pinned to 2 cores and timed, once the LNA is laid out, by a later issue
+       (CI timing on 2 cores). The first measured points, of the primitives alone on 8 cores and
+       pinned to 2, are in the note CI run times.
    * - DR10
-     - One turn of w 4 µm and d 240 µm gives 0.65 nH by modified Wheeler and
-       0.81 nH by current sheet, a 19.5 % gap against the 10 % formula row.
+     - One turn of w 4 µm and d 240 µm gives 0.65 nH by modified Wheeler and 0.81 nH by current
+       sheet, a 19.5 % gap against the 10 % formula row.
      - minor
      - Sizing keeps to at least two turns or a fill ratio of at least 0.1.
-     - A spiral unit test at that geometry that must show the gap. Built by
-       the issue "Octagonal spiral primitive and its lumped model".
+     - A spiral unit test at that geometry that must show the gap. Built by the issue "Octagonal
+       spiral primitive and its lumped model".
    * - DR11
-     - A centroid tolerance of one grid step lets the planted fault pass,
-       because one of N units moved by one slot shifts the centroid by only
-       pitch/N.
+     - A centroid tolerance of one grid step lets the planted fault pass, because one of N units
+       moved by one slot shifts the centroid by only pitch/N.
      - minor
      - The tolerance is one database unit.
-     - The planted off-centroid case, and a case with one unit moved by one
-       slot in a 4 by 4 array. Built by a later issue (mirror), which brings
-       the centroid check.
+     - The planted off-centroid case, and a case with one unit moved by one slot in a 4 by 4
+       array. Built by a later issue (mirror), which brings the centroid check.
    * - DR12
-     - At the 4.90 mA split no point meets hot NF and P1dB together. The
-       best NF is 3.57 to 3.74 dB at ss and 125 °C, with the pair gate
-       swinging 0.84 V at -20 dBm and 5.4 dB of compression at ff and
-       -40 °C. A degenerated pair that meets P1dB gives 3.76 to 3.82 dB at
-       all three 125 °C points. M1 at 2.9 mA reaches 3.47 to 3.56 dB but
-       compresses by 1.9 to 3 dB and draws 5.3 to 5.5 mA. F-1 may be 1.239,
-       of which M1 takes 0.7 and Lg 0.11, and the tank and converter took
-       0.73.
+     - At the 4.90 mA split no point meets hot NF and P1dB together. The best NF is 3.57 to
+       3.74 dB at ss and 125 °C, with the pair gate swinging 0.84 V at -20 dBm and 5.4 dB of
+       compression at ff and -40 °C. A degenerated pair that meets P1dB gives 3.76 to 3.82 dB at
+       all three 125 °C points. M1 at 2.9 mA reaches 3.47 to 3.56 dB but compresses by 1.9 to
+       3 dB and draws 5.3 to 5.5 mA. F-1 may be 1.239, of which M1 takes 0.7 and Lg 0.11, and
+       the tank and converter took 0.73.
      - blocker
-     - A bounded search over the design variables chooses the split. It
-       holds supply current, P1dB and gain and minimizes the greatest NF over
-       tt, ss and ff at 125 °C. If no point meets every row, the search is
-       attempt 1 of an out-of-reach record for nf, with three named design
-       changes as the next attempts. The nf fault entry is then a listed
-       miss, because a row that the clean design fails cannot catch a fault.
-     - The search's printed front, built by the issue "LNA sizing code,
-       schematic and bias chain". Noise at tt, ss and ff at 125 °C and p1db
-       at ff and -40 °C on the same schematic, built by the issue "LNA RF
-       benches on the schematic".
+     - A bounded search over the design variables chooses the split. It holds supply current,
+       P1dB and gain and minimizes the greatest NF over tt, ss and ff at 125 °C. If no point
+       meets every row, the search is attempt 1 of an out-of-reach record for nf, with three
+       named design changes as the next attempts. The nf fault entry is then a listed miss,
+       because a row that the clean design fails cannot catch a fault.
+     - The search's printed front, built by the issue "LNA sizing code, schematic and bias
+       chain". Noise at tt, ss and ff at 125 °C and p1db at ff and -40 °C on the same schematic,
+       built by the issue "LNA RF benches on the schematic".
    * - DR13
-     - An undegenerated converter spreads the gain by 4.4 to 5.0 dB from ff
-       at -40 °C to ss at 125 °C. 21 dB at the top then leaves 16.8 dB at the
-       bottom, and no undegenerated point meets the gain and P1dB rows
-       together.
+     - An undegenerated converter spreads the gain by 4.4 to 5.0 dB from ff at -40 °C to ss at
+       125 °C. 21 dB at the top then leaves 16.8 dB at the bottom, and no undegenerated point
+       meets the gain and P1dB rows together.
      - major
-     - The pair is degenerated by rppd. The greatest gain is at most 22.5 dB
-       and the least at least 18.5 dB. The tail is sized at the greatest gain
-       with the extracted output capacitance (about 2.4 to 2.6 mA).
-     - rf at ff and -40 °C and at ss and 125 °C, and p1db at ff and -40 °C,
-       on the extracted netlist. The benches are built by the issue "LNA RF
-       benches on the schematic". The extracted run waits for a later issue
-       (extraction) and a later issue (LNA layout).
+     - The pair is degenerated by rppd. The greatest gain is at most 22.5 dB and the least at
+       least 18.5 dB. The tail is sized at the greatest gain with the extracted output
+       capacitance (about 2.4 to 2.6 mA).
+     - rf at ff and -40 °C and at ss and 125 °C, and p1db at ff and -40 °C, on the extracted
+       netlist. The benches are built by the issue "LNA RF benches on the schematic". The
+       extracted run waits for a later issue (extraction) and a later issue (LNA layout).
    * - DR14
-     - The tuned-output fallback makes hot NF worse. Its 1 mA tail narrows
-       the pair's linear range, the first stage may give only 18.7 dB, and NF
-       reaches 5.0 to 5.4 dB at ss and 125 °C.
+     - The tuned-output fallback makes hot NF worse. Its 1 mA tail narrows the pair's linear
+       range, the first stage may give only 18.7 dB, and NF reaches 5.0 to 5.4 dB at ss and
+       125 °C.
      - major
      - The fallback was removed from the plan.
      - None is needed, because the circuit is no longer in the design.
    * - DR15
-     - With M1 at 2.30 mA no Cex fits every corner. The RF-current bound asks
-       for at least 1.03 pF at ff and -40 °C, and the ωT bound allows at most
-       0.60 pF at ss and 125 °C. The probe's 0.8 pF broke both.
+     - With M1 at 2.30 mA no Cex fits every corner. The RF-current bound asks for at least
+       1.03 pF at ff and -40 °C, and the ωT bound allows at most 0.60 pF at ss and 125 °C. The
+       probe's 0.8 pF broke both.
      - major
-     - Both bounds are stated at named corners and M1's current follows from
-       them (about 3.5 mA for a window at every corner), or the RF-current
-       bound is replaced by what the p1db bench shows.
-     - Sizing rows for both bounds at tt 27 °C, ff -40 °C and ss 125 °C, and
-       a unit test that fails when the window is empty. Built by the issue "LNA sizing code, schematic and bias chain".
+     - Both bounds are stated at named corners and M1's current follows from them (about 3.5 mA
+       for a window at every corner), or the RF-current bound is replaced by what the p1db bench
+       shows.
+     - Sizing rows for both bounds at tt 27 °C, ff -40 °C and ss 125 °C, and a unit test that
+       fails when the window is empty. Built by the issue "LNA sizing code, schematic and bias
+       chain".
    * - DR16
-     - The plan's s11 row put the 50 Ω port at rfin. The impedance at the pin
-       is 43 - j113 Ω, so S11 there reads -2.2 dB against -20 to -31 dB at
-       rfport, and every s11 item would fail.
+     - The plan's s11 row put the 50 Ω port at rfin. The impedance at the pin is 43 - j113 Ω, so
+       S11 there reads -2.2 dB against -20 to -31 dB at rfport, and every s11 item would fail.
      - major
-     - S11 is taken at rfport, the 50 Ω source port, with the DC block and Lg
-       in the bench.
-     - The rf bench at tt 27 °C, and a unit test that holds the port node to
-       rfport. Built by the issue "LNA RF benches on the schematic".
+     - S11 is taken at rfport, the 50 Ω source port, with the DC block and Lg in the bench.
+     - The rf bench at tt 27 °C, and a unit test that holds the port node to rfport. Built by
+       the issue "LNA RF benches on the schematic".
    * - DR17
-     - Sizing M1 as one multi-finger instance misjudges the block. signoff
-       simulates the extracted rfnmosHV finger by finger (ng 1, rfmode 1),
-       and the kit's RF model gives every instance its own gate and substrate
-       network. At one point the single instance gave NF 3.66 dB at ss and
-       125 °C and the per-finger form 3.07 to 3.21 dB once re-matched. The
-       per-finger form has about 20 % more gate capacitance, which moved S11
-       from -18 to -7.9 dB before re-matching.
+     - Sizing M1 as one multi-finger instance misjudges the block. signoff simulates the
+       extracted rfnmosHV finger by finger (ng 1, rfmode 1), and the kit's RF model gives every
+       instance its own gate and substrate network. At one point the single instance gave NF
+       3.66 dB at ss and 125 °C and the per-finger form 3.07 to 3.21 dB once re-matched. The
+       per-finger form has about 20 % more gate capacitance, which moved S11 from -18 to -7.9 dB
+       before re-matching.
      - major
-     - The sizing search and the schematic write M1 finger by finger,
-       repeating the instance without ``m=``, and the single-instance figure
-       is printed as a bound.
-     - The sizing table's two NF figures, built by the issue "LNA sizing code,
-       schematic and bias chain". Noise and rf on the schematic against the
-       same benches on the extracted netlist, with the benches from the issue "LNA RF benches on the schematic", and the extracted run from a later
-       issue (extraction) and a later issue (LNA layout).
+     - The sizing search and the schematic write M1 finger by finger, repeating the instance
+       without ``m=``, and the single-instance figure is printed as a bound.
+     - The sizing table's two NF figures, built by the issue "LNA sizing code, schematic and
+       bias chain". Noise and rf on the schematic against the same benches on the extracted
+       netlist, with the benches from the issue "LNA RF benches on the schematic", and the
+       extracted run from a later issue (extraction) and a later issue (LNA layout).
    * - DR18
-     - The spiral model's series resistance has no temperature coefficient.
-       Aluminium rises about 0.39 %/K, 38 % from 27 to 125 °C. With a 940 Ω
-       shunt, a loaded Q of 4 and a spiral Q of 9, Ld is about 23 nH with
-       1175 Ω in parallel, which falls to about 850 Ω hot. The tank drops
-       from 522 to 446 Ω, about 1.4 dB, so 19.0 dB at ss and 125 °C becomes
-       about 17.6 dB against the 18 dB gain row while a temperature-blind
-       model reads a pass. At -40 °C the gain rises by about 1 dB, which uses
-       up P1dB margin.
+     - The spiral model's series resistance has no temperature coefficient. Aluminium rises
+       about 0.39 %/K, 38 % from 27 to 125 °C. With a 940 Ω shunt, a loaded Q of 4 and a spiral
+       Q of 9, Ld is about 23 nH with 1175 Ω in parallel, which falls to about 850 Ω hot. The
+       tank drops from 522 to 446 Ω, about 1.4 dB, so 19.0 dB at ss and 125 °C becomes about
+       17.6 dB against the 18 dB gain row while a temperature-blind model reads a pass. At
+       -40 °C the gain rises by about 1 dB, which uses up P1dB margin.
      - major
-     - The spiral's series R and our extraction's wire R carry the metal's
-       temperature coefficient, taken from the kit's data where the kit gives
-       one and from aluminium's value otherwise. The sizing search runs with
-       it.
-     - R at -40 and 125 °C held to the hand value. The model is built by
-       the issue "Octagonal spiral primitive and its lumped model", the search
-       by the issue "LNA sizing code, schematic and bias chain", and the wire
-       R by a later issue (extraction).
+     - The spiral's series R and our extraction's wire R carry the metal's temperature
+       coefficient, taken from the kit's data where the kit gives one and from aluminium's value
+       otherwise. The sizing search runs with it.
+     - R at -40 and 125 °C held to the hand value. The model is built by the issue "Octagonal
+       spiral primitive and its lumped model", the search by the issue "LNA sizing code,
+       schematic and bias chain", and the wire R by a later issue (extraction).
    * - DR19
-     - The start-up test passes a reference that has only half started. A
-       self-biased CTAT branch has a zero-current state of its own. The
-       start-up branch starts the PTAT loop while the CTAT branch stays off,
-       and the sum is well above zero but far below its design value. A test
-       that fails only a reference stuck at zero passes it, and benches
-       started from .op find the fully running state, so every row passes
-       while the silicon starves M1 and the converter tail.
+     - The start-up test passes a reference that has only half started. A self-biased CTAT
+       branch has a zero-current state of its own. The start-up branch starts the PTAT loop
+       while the CTAT branch stays off, and the sum is well above zero but far below its design
+       value. A test that fails only a reference stuck at zero passes it, and benches started
+       from .op find the fully running state, so every row passes while the silicon starves M1
+       and the converter tail.
      - major
-     - At every corner and ramp the startup bench requires the PTAT current,
-       the CTAT current and their sum each to settle within 5 % of its
-       intended operating-point value. A planted fault holds the CTAT branch
-       off and must fail.
-     - The startup bench at every corner with the 1 µs and 1 ms ramps, and
-       the planted case with the CTAT branch held off. Built by the issue "LNA
-       sizing code, schematic and bias chain".
+     - At every corner and ramp the startup bench requires the PTAT current, the CTAT current
+       and their sum each to settle within 5 % of its intended operating-point value. A planted
+       fault holds the CTAT branch off and must fail.
+     - The startup bench at every corner with the 1 µs and 1 ms ramps, and the planted case with
+       the CTAT branch held off. Built by the issue "LNA sizing code, schematic and bias chain".
 
 Not covered by the review
 -------------------------
 
-The review did not study three things: the loop stability and start-up of
-the reference at the corners, the second floorplan (rfin on the south edge),
-and the run times of DRC, LVS and transients. DR19 now gives the start-up
-part a failing case and a pass criterion, to be built by the issue "LNA sizing code, schematic and bias chain". The second
-floorplan is judged when a later issue (LNA layout) builds both floorplans,
-and the run times go into the measured CI table. The reference's loop
-stability still has no test of its own. The planned stability bench takes
-the least Rollett μ of the block's S-parameters and does not open the
-reference's loop, so it will not show a loop that rings or oscillates.
+The review did not study three things: the loop stability and start-up of the reference at the
+corners, the second floorplan (rfin on the south edge), and the run times of DRC, LVS and
+transients. DR19 now gives the start-up part a failing case and a pass criterion, to be built by
+the issue "LNA sizing code, schematic and bias chain". The second floorplan is judged when a
+later issue (LNA layout) builds both floorplans, and the run times go into the measured CI
+table. The reference's loop stability still has no test of its own. The planned stability bench
+takes the least Rollett μ of the block's S-parameters and does not open the reference's loop, so
+it will not show a loop that rings or oscillates.

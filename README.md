@@ -4,7 +4,7 @@ Zebwire is a Python library on klayout.db that draws our SG13G2 RF layout primit
 
 ## Use
 
-    make          # builds every layout and netlist into build/
+    make          # draws every layout and its device record into build/gds/
     make check    # runs the unit tests, our own layout checks and sign-off, then prints signoff/pending
 
 `make check` needs the IHP kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen and ngspice on PATH, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off tool that the project needs. `.ci/run` installs the Python packages and runs `make check`.
@@ -21,14 +21,14 @@ Sign-off is `signoff run signoff/primitives.toml` and `signoff run signoff/lna.t
 | input_pair | the LNA's input device M1 (96 fingers of 5 um) with its cascode M2 on top, inside a ptap1 guard ring | signoff/primitives.toml |
 | lna | not drawn yet | signoff/lna.toml |
 
-The schematics in schematic/ are hand-written SPICE with kit device names only. Everything that is not built or not met yet is a row of signoff/pending.
+The schematics in schematic/ are SPICE typed by hand, with kit device names only, and `make` does not write them. Everything that is not built or not met yet is a row of signoff/pending.
 
 ## Layout
 
 - `zebwire/tech.py` reads layers, rules, sheet resistances and current densities from the kit's own files.
 - `zebwire/pcell.py` places SG13_dev PCells inside `klayout -zz -r` and refuses undeclared parameters and the inputs for which the kit's PCells draw broken devices.
 - `zebwire/primitives/` holds the primitives, each a function that returns a cell and a record of its devices.
-- `zebwire/checks/guardring.py` is our own check that a primitive that asks for a guard ring has a closed one.
+- `zebwire/checks/guardring.py` is our own check that a primitive that asks for a guard ring has a closed one, with contacts all along it.
 - `zebwire/cells.py` draws the test cells, and `zebwire/build.py` writes them with their records into build/gds/.
 
 Design notes are in doc/.
