@@ -30,8 +30,7 @@ We keep the CI table from measured times only. Each figure below is from one run
 
 The unit tests run one after another, so most of their time is KLayout starting up (about 3 s
 for each run that loads SG13_dev) and they gain little from more cores. Each fault of the
-primitives rebuilds input_pair in its own copy of the project, and on two cores the three
-rebuilds queue behind each other.
+primitives rebuilds input_pair in its own copy of the project before its check runs.
 
 The LNA is not drawn yet, so the plan's 2-core run of the whole block is still to come, and
 the table will grow with each block, bench and fault.
