@@ -157,7 +157,7 @@ class Tech:
             return _number(str(value), path, line, f"rule {key}")
         if not isinstance(value, str):
             raise KitError(path, f"rule {key} is not a number", line)
-        match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([munp]?)\s*", str(value))
+        match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([munp]?)\s*", value)
         if not match:
             raise KitError(path, f"rule {key}: '{value}' is not a number", line)
         scale = {"": 1.0, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}[match.group(2)]
