@@ -3,13 +3,14 @@ export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
 
-CELLS := rfnmos_unit rfnmos_wide rfnmos_split input_pair spiral_ls spiral_ld
+CELLS := rfnmos_unit rfnmos_wide rfnmos_split input_pair spiral_ls spiral_ld mirror_n mirror_p diffpair
+ARRAYS := mirror_n mirror_p diffpair
 SOURCES := $(wildcard zebwire/*.py zebwire/primitives/*.py)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 MODELS := build/models/inductor2.spice
 CONFIGS := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all check test guardring signoff pending clean
+.PHONY: all check test guardring centroid signoff pending clean
 
 all: $(LAYOUTS) $(MODELS)
 
@@ -26,7 +27,7 @@ build/models/inductor2.spice: zebwire/primitives/spiral.py zebwire/tech.py
 # Each step runs even when an earlier one fails, so the pending list is always printed.
 check: all
 	@status=0; \
-	for step in test guardring signoff; do $(MAKE) --no-print-directory $$step || status=1; done; \
+	for step in test guardring centroid signoff; do $(MAKE) --no-print-directory $$step || status=1; done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
@@ -35,6 +36,9 @@ test:
 
 guardring: $(LAYOUTS)
 	$(PYTHON) -m zebwire.checks.guardring $(foreach c,$(CELLS),build/gds/$(c).gds build/gds/$(c).json)
+
+centroid: $(ARRAYS:%=build/gds/%.gds)
+	$(PYTHON) -m zebwire.checks.centroid $(foreach c,$(ARRAYS),build/gds/$(c).gds build/gds/$(c).json)
 
 signoff: $(LAYOUTS) $(MODELS)
 	@status=0; for config in $(CONFIGS); do \

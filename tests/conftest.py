@@ -61,3 +61,17 @@ def run_klayout(code, folder, environment=None):
 @pytest.fixture
 def klayout(tmp_path):
     return lambda code, environment=None: run_klayout(code, tmp_path, environment)
+
+
+def run_check(module, *args, pdk_root=None):
+    """(exit status, printed lines, stderr) of `python3 -m zebwire.checks.MODULE ARGS`."""
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = str(ROOT)
+    if pdk_root is not None:
+        environment["PDK_ROOT"] = str(pdk_root)
+    result = subprocess.run(
+        [sys.executable, "-m", f"zebwire.checks.{module}", *map(str, args)],
+        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120,
+    )
+    return result.returncode, result.stdout.splitlines(), result.stderr
+

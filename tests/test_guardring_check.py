@@ -1,18 +1,15 @@
 import json
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 import klayout.db as db
 
+from conftest import run_check
 from zebwire.checks import guardring
 from zebwire.tech import Tech
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
 CELL = "pair"
@@ -465,13 +462,7 @@ def test_garbled_spiral_record_cannot_run():
 
 # THE COMMAND LINE
 def run(*args):
-    environment = dict(os.environ)
-    environment["PYTHONPATH"] = str(ROOT)
-    result = subprocess.run(
-        [sys.executable, "-m", "zebwire.checks.guardring", *map(str, args)],
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120,
-    )
-    return result.returncode, result.stdout.splitlines(), result.stderr
+    return run_check("guardring", *args)
 
 
 @pytest.fixture

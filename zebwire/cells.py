@@ -1,6 +1,8 @@
 from zebwire import pcell
 from zebwire.geometry import Box, Drawing, snap
+from zebwire.primitives.diffpair import diffpair
 from zebwire.primitives.guardring import guardring
+from zebwire.primitives.mirror import mirror
 from zebwire.primitives.rfnmos import rfnmos
 from zebwire.primitives.spiral import spiral
 from zebwire.tech import Tech
@@ -110,8 +112,59 @@ def spiral_cell(name):
     return draw
 
 
+# MIRRORS AND PAIR, each inside a ptap1 ring
+MIRRORS = {
+    "mirror_n": {"kind": "nmosHV", "w": 4.0, "l": 2.0, "ratio": (1, 4), "rows": 1, "current_ma": 0.25,
+                 "nets": {"in": "in", "out": ["out"], "source": "vss", "body": "vss"}},
+    "mirror_p": {"kind": "pmosHV", "w": 4.0, "l": 2.0, "ratio": (1, 1, 2), "rows": 2, "current_ma": 0.4,
+                 "nets": {"in": "in", "out": ["out1", "out2"], "source": "vdd", "body": "vdd"}},
+}
+PAIR = {"w": 4.0, "l": 1.0, "units": 8, "rows": 2, "current_ma": 0.4,
+        "nets": {"ga": "ga", "gb": "gb", "da": "da", "db": "db", "source": "s", "body": "vss"}}
+PIN = 1.0    # um of a column's top end that carries its pin
+
+
+def ringed(layout, name, inner, built, tech, ring_net="vss"):
+    """inner placed at the origin of a new top cell inside a ptap1 ring, its columns pinned at their top."""
+    top = layout.create_cell(name)
+    drawing = Drawing(layout, top, tech)
+    top.insert(pcell.db.DCellInstArray(inner.cell_index(), pcell.db.DTrans()))
+    content = Box.of(top.dbbox())
+    outer = guardring(layout, top, content.grown(RING_CLEARANCE), tech=tech)
+    width = snap((outer.width - content.width) / 2 - RING_CLEARANCE)
+    for net, (layer, box) in built["ports"].items():
+        drawing.pin(layer, Box(box.left, box.top - PIN, box.right, box.top), net)
+    drawing.pin("Metal1", Box(outer.left, outer.bottom, outer.right, outer.bottom + width), ring_net)
+    record = {"cell": name, "ring": True, "devices": built["devices"], "arrays": [built["array"]]}
+    return top, record, outer, width
+
+
+def mirror_cell(name):
+    def draw(layout, tech=None):
+        tech = tech or Tech()
+        sizes = dict(MIRRORS[name])
+        inner, built = mirror(layout, f"{name}_array", tech=tech, **sizes)
+        top, record, outer, width = ringed(layout, name, inner, built, tech)
+        if sizes["nets"]["source"] == "vss":
+            # the sources are the substrate's net, so every rail runs on to the ring
+            drawing = Drawing(layout, top, tech)
+            for rail in built["rails"]:
+                drawing.rect("Metal1", Box(outer.left + width, rail.bottom, outer.right - width, rail.top))
+        return top, record
+    return draw
+
+
+def pair_cell(layout, tech=None):
+    tech = tech or Tech()
+    inner, built = diffpair(layout, "diffpair_array", tech=tech, **PAIR)
+    top, record, _, _ = ringed(layout, "diffpair", inner, built, tech)
+    return top, record
+
+
 CELLS = {
     **{name: lone_rfnmos(name) for name in LONE},
     "input_pair": input_pair,
     **{name: spiral_cell(name) for name in SPIRALS},
+    **{name: mirror_cell(name) for name in MIRRORS},
+    "diffpair": pair_cell,
 }

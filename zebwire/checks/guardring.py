@@ -1,28 +1,18 @@
-import json
 import sys
 from pathlib import Path
 
-try:
-    import pya as db
-except ImportError:
-    import klayout.db as db
-
+from zebwire.checks.common import CannotRun, cell_of, db, flat, instances_of, judge_pair, read_json, record_cell
+from zebwire.checks.common import main as run_checks
 from zebwire.pcell import MOS
 from zebwire.tech import KitError, Tech
 
 NAME = "guardring"
-
-PASS, FAIL, CANNOT_RUN = 0, 1, 2
 
 # A stretch of tap ring up to two contact pitches (Cnt_a + Cnt_b each) long may lack contacts.
 # That is one lost position of the ptap1 PCell's own row, and two lost side by side leave 2.5
 # pitches and fail. The kit's latch-up rules (LU.c1, LU.d1) allow 6 um of tie beyond a contact,
 # which would leave a whole side of a small ring bare.
 CONTACT_PITCHES = 2
-
-
-class CannotRun(Exception):
-    """The check cannot judge this cell: its inputs are missing, garbled or hold nothing to judge."""
 
 
 # RECORD
@@ -32,11 +22,7 @@ def _is_number(value):
 
 def validate_record(record, where="record"):
     """The record as written by the generators, or CannotRun saying what is wrong with it."""
-    if not isinstance(record, dict):
-        raise CannotRun(f"{where}: not a JSON object")
-    cell = record.get("cell")
-    if not isinstance(cell, str) or not cell:
-        raise CannotRun(f"{where}: no cell name (key 'cell')")
+    cell = record_cell(record, where)
     if "ring" not in record:
         raise CannotRun(f"{where}: cell {cell}: no key 'ring'")
     if not isinstance(record["ring"], bool):
@@ -51,12 +37,7 @@ def validate_record(record, where="record"):
             if not isinstance(device.get(key), str) or not device.get(key):
                 raise CannotRun(f"{where}: cell {cell}: device {index} has no '{key}'")
         name, kind = device["name"], device["pcell"]
-        instances = device.get("instances")
-        if not isinstance(instances, list) or not instances:
-            raise CannotRun(f"{where}: cell {cell}: device {name} has no instances")
-        for number, instance in enumerate(instances):
-            if not isinstance(instance, dict):
-                raise CannotRun(f"{where}: cell {cell}: device {name} instance {number} is not an object")
+        instances = instances_of(device, f"{where}: cell {cell}")
 
         # sizes, of each MOS instance and of a spiral as a whole
         if kind in MOS:
@@ -76,44 +57,10 @@ def validate_record(record, where="record"):
 
 
 def load_record(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise CannotRun(f"{path}: record is missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise CannotRun(f"{path}: cannot read the record: {error}") from None
-    try:
-        record = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise CannotRun(f"{path}:{error.lineno}: record is not JSON: {error.msg}") from None
-    return validate_record(record, str(path))
-
-
-def load_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CannotRun(f"{path}: layout is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:  # klayout raises RuntimeError for a file it cannot read
-        raise CannotRun(f"{path}: cannot read the layout: {error}") from None
-    return layout
+    return validate_record(read_json(path), str(Path(path)))
 
 
 # GEOMETRY
-def flat(layout, cell, tech, name):
-    """Every shape of a kit layer in cell and below it, merged, in the layout's units."""
-    layer, datatype = tech.layer(name)
-    region = db.Region()
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.layer == layer and info.datatype == datatype:
-            region += db.Region(cell.begin_shapes_rec(index))
-    return region.merged()
-
-
 def holes(polygon):
     """Each hole of a polygon, as a filled region."""
     return [db.Region(db.Polygon(list(polygon.each_point_hole(h)))) for h in range(polygon.holes())]
@@ -163,17 +110,6 @@ def contact_stretches(ring, contacts, bound):
     return sorted(found, key=lambda item: -item[0])
 
 
-def _cell_of(layout, cell):
-    if isinstance(cell, str):
-        found = layout.cell(cell)
-        if found is None:
-            raise CannotRun(f"cell {cell} is not in the layout")
-        return found
-    if cell is None:
-        raise CannotRun("no cell given")
-    return cell
-
-
 # CHECK
 def check(layout, cell, record, tech=None):
     """Failures of one cell, each a line naming the cell; [] when it passes.
@@ -182,7 +118,7 @@ def check(layout, cell, record, tech=None):
     Raises CannotRun when the cell cannot be judged.
     """
     record = validate_record(record)
-    cell = _cell_of(layout, cell)
+    cell = cell_of(layout, cell)
     name = cell.name
     if record["cell"] != name:
         raise CannotRun(f"the record is of cell {record['cell']}, not of {name}")
@@ -252,46 +188,15 @@ def _contact_failures(layout, name, ring, contacts, bound):
 # COMMAND LINE
 def run_pair(gds, record_path, tech=None):
     """(status, lines) of one GDS and its record."""
-    try:
-        record = load_record(record_path)
-    except CannotRun as error:
-        return CANNOT_RUN, [f"{NAME}: {record_path}: cannot run: {error}"]
-    cell = record["cell"]
-    try:
-        layout = load_layout(gds)
-        if layout.cell(cell) is None:
-            raise CannotRun(f"{gds}: no cell {cell} in the layout")
-        failures = check(layout, layout.cell(cell), record, tech)
-    except CannotRun as error:
-        return CANNOT_RUN, [f"{NAME}: {cell}: cannot run: {error}"]
-    if failures:
-        return FAIL, failures
-    if not record["ring"]:
-        return PASS, [f"{NAME}: {cell}: no ring asked"]
-    return PASS, [f"{NAME}: {cell}: pass"]
+    def judge(layout, cell, record):
+        failures = check(layout, cell, record, tech)
+        verdict = "pass" if record["ring"] else "no ring asked"
+        return failures, [] if failures else [f"{NAME}: {cell.name}: {verdict}"]
+    return judge_pair(NAME, gds, record_path, load_record, judge)
 
 
 def main(argv=None):
-    args = sys.argv[1:] if argv is None else list(argv)
-    if not args or len(args) % 2:
-        print(f"usage: python3 -m zebwire.checks.{NAME} GDS RECORD_JSON [GDS RECORD_JSON ...]", file=sys.stderr)
-        return CANNOT_RUN
-    status = PASS
-    tech = None
-    try:
-        tech = Tech()
-    except KitError as error:
-        print(f"{NAME}: cannot run: {error}")
-        return CANNOT_RUN
-    for gds, record_path in zip(args[0::2], args[1::2]):
-        try:
-            result, lines = run_pair(gds, record_path, tech)
-        except Exception as error:  # an unforeseen error: the check did not run, so it did not pass
-            result, lines = CANNOT_RUN, [f"{NAME}: {gds}: cannot run: {type(error).__name__}: {error}"]
-        for line in lines:
-            print(line)
-        status = max(status, result)
-    return status
+    return run_checks(NAME, run_pair, argv)
 
 
 if __name__ == "__main__":
