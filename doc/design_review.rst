@@ -12,8 +12,9 @@ the issue "Cases from a second review of the plan", which read the plan against 
 specification without simulation. The figures are the review's hand and probe values, kept where
 a test needs them.
 
-DR10 and DR18 are covered by tests of the spiral model. The last column of every other row names
-the issue that will build its test or run.
+DR10 and DR18 are covered by tests of the spiral model, and DR11 by the tests of the centroid
+check and its planted fault. The last column of every other row names the issue that will build
+its test or run.
 
 .. list-table::
    :header-rows: 1
@@ -136,8 +137,14 @@ the issue that will build its test or run.
        moved by one slot shifts the centroid by only pitch/N.
      - minor
      - The tolerance is one database unit.
-     - The planted off-centroid case, and a case with one unit moved by one slot in a 4 by 4
-       array. Built by a later issue (mirror), which brings the centroid check.
+     - tests/test_centroid_check.py: one unit of a 4 by 4 array of two 8-unit devices traded
+       with its neighbour fails both devices at pitch/8 (test_unit_swapped_with_its_neighbour_fails),
+       a device 1 database unit off passes and 2 or the square root of 2 units off fails, and
+       one unit moved by (3, 4) database units in five passes at exactly 1 unit. The fault
+       mirror_n_off_centroid of signoff/primitives.toml trades mirror_n's input unit with its
+       neighbour, and the check fails it at 3280 nm (one pitch) in ``signoff run
+       signoff/primitives.toml`` (signoff 1.6c, 2026-12-24). The same fault on the LNA waits
+       for its layout.
    * - DR12
      - At the 4.90 mA split no point meets hot NF and P1dB together. The best NF is 3.57 to
        3.74 dB at ss and 125 °C, with the pair gate swinging 0.84 V at -20 dBm and 5.4 dB of

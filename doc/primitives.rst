@@ -128,6 +128,75 @@ stopped 2 um short of the bottom side, and the contacts of the left side taken o
 stretch). Each must fail, and the clean cell must pass. They run in the unit tests and as
 ``[[fault]]`` entries of signoff/primitives.toml.
 
+mirror and diffpair
+-------------------
+
+Both primitives place unit devices of one size (an nmosHV or pmosHV PCell of one finger each) on
+a grid of rows, with a dummy at each end of every row, and route them the same way
+(``zebwire.primitives.unitarray``):
+
+- Each unit's source stripe runs down on Metal1 to a source rail under its row. For pmosHV the
+  rail is an ntap1 strip 1 um tall, so it is also the well tie, and one NWell covers the whole
+  array.
+- Each unit's drain stripe runs down on Metal1 across every drain track of its row, and one
+  Via1 joins it to its own net's track. The tracks are Metal2 over the whole row, and each one
+  continues to a Metal3 column of its net at the west or east side of the array. The columns
+  join the rows.
+- Each unit's gate is extended above its Activ and contacted there, and its Metal1 runs up across
+  every gate track of the row to a Via1 on its own. Gate tracks end on Metal3 columns too.
+- A dummy's gate is contacted below its Activ, and its gate, drain and source are one piece of
+  Metal1 down to the rail.
+- The rails end on a Metal2 column at each side, outside the Metal3 columns.
+- Neighbouring units lie closer than the kit's thick-oxide and pSD spacing, so each row gets one
+  ThickGateOx box (and for pmosHV one pSD box) over all its units.
+
+The order of the tracks turns over from one row to the next. Rails, columns and tracks are sized
+from the DCCURRENTDENSITY of the kit's tech LEF for the current that the caller gives, shared
+among the devices by their units, and one Via2 cut per track is held to its rating. The PCell's
+own 0.16 um Metal1 stripe limits one unit to 0.16 mA.
+
+``zebwire.primitives.mirror.mirror`` takes the units of the input and of each output as a ratio,
+such as (1, 4) or (1, 1, 2). The input's drain is also the common gate. The units are placed
+point-symmetric about the centre of the grid, so every device's centroid is the grid's centre:
+each device takes pairs of slots that face each other through the centre, in reading order, each
+pair going to the device furthest behind its share. A device with an odd count takes the centre
+slot, so at most one device may have an odd count. When two or more do, the mirror doubles every
+count and prints that it did (1:1:2 is placed as 2:2:4 units), or with ``scale=False`` it refuses
+the ratio by name. Rows that do not divide the units are refused with the row counts that do.
+Without rows given, the mirror takes the count that brings the array closest to square.
+
+``zebwire.primitives.diffpair.diffpair`` places two nmosHV devices in ABBA groups along each
+row, turned to BAAB on every other row, so each row is symmetric on its own. A row must hold an
+even number of units of each side. Side A's gate and drain leave on the west and side B's on the
+east, in the same order, so both drains and both gates run the same length on Metal2 and cross
+the same wires. A test measures both from the drawn layout.
+
+The record lists every device with its unit size, its nets and each unit's row, column and
+channel centre, and one array entry with the grid, its outline and which devices are dummies.
+
+Centroid check
+~~~~~~~~~~~~~~
+
+``zebwire.checks.centroid`` reads a cell's layout and its record and judges every array that the
+record lists. It finds each unit's drawn channel (Activ and GatPoly, flattened and merged), and a
+recorded unit is found when one drawn channel holds the unit's recorded centre. The array's
+centre is the centre of the bounding box of all its units' channels, dummies included, and each
+device's centroid is the mean of the centres of its drawn channels. The cell fails when a
+device's centroid lies more than one database unit from the array's centre, when a recorded unit
+is not drawn, when a drawn channel inside the array's outline belongs to no recorded unit, or
+when two units claim one channel. The sums are kept in doubled database units as fractions, so a
+device exactly one unit off passes. Every run prints each array's worst device and its offset in
+nm. A missing or garbled record or layout, an outline that holds no channel, and a kit file that
+cannot be read mean the check cannot run, which exits with 2 and is never a pass.
+
+The tolerance is one database unit because one of N units moved by one slot shifts its device's
+centroid by only pitch/N. Dummies are part of the outline but are not judged themselves.
+
+``make check`` runs the check on mirror_n, mirror_p and diffpair. Its planted case is the fault
+mirror_n_off_centroid of signoff/primitives.toml, a patch in tests/faults/ that trades mirror_n's
+input unit with its west neighbour. The check fails it with the input device 3280 nm (one pitch)
+and the output device 820 nm off.
+
 spiral
 ------
 
@@ -319,7 +388,66 @@ Test cells
      - an inductor2 of w 5 um, s 2.1 um, d 150 um and 9 turns (Ld) inside a ptap1 ring
      - la and lb below the IND marker, sub on the ring
      - 119300
+   * - mirror_n
+     - a 1:4 mirror of nmosHV units of 4 by 2 um in one row with two dummies, rated 0.25 mA,
+       sources joined to the ptap1 ring
+     - in (input drain and gate), out and vss on Metal3 columns, vss also on the ring
+     - 344.9
+   * - mirror_p
+     - a 1:1:2 mirror of pmosHV units of 4 by 2 um placed as 2:2:4 units in two rows with four
+       dummies, rated 0.4 mA, in a ptap1 ring
+     - in, out1 and out2 on Metal3 columns, vdd on the west source column, vss on the ring
+     - 665.2
+   * - diffpair
+     - two nmosHV devices of eight units of 4 by 1 um in two rows (ABBAABBA over BAABBAAB) with
+       four dummies, rated 0.4 mA, in a ptap1 ring
+     - ga and da on the west, gb and db on the east, s on the west source column, vss on the ring
+     - 620.7
 
 The areas and the wiring (input_pair 405.8 fF and 541 resistors, rfnmos_unit 21.0 fF and 42
 resistors, with ``parasitics = "rc"``) are from ``signoff run signoff/primitives.toml`` (signoff
-1.6c, 2026-12-23), and the spirals' areas from the same command on 2026-12-24. M1 is the plan's starting size and will be resized by the sizing code.
+1.6c, 2026-12-23), and the spirals' areas from the same command on 2026-12-24. The same command
+on 2026-12-24 gave the areas of the mirrors and the pair, and their wiring of 18.57 fF
+(mirror_n), 42.96 fF (mirror_p) and 65.48 fF (diffpair). Each of the three passed drc, lvs and
+pex at its first run, and the guard-ring and centroid checks pass on all three. M1 is the plan's starting size and will be resized by the sizing code.
+
+Mirror and pair benches
+-----------------------
+
+benches/mirror.sp feeds mirror_n 25 uA and mirror_p 50 uA (25 uA per input unit), holds every
+output drain at its input drain's voltage and prints ratio_error_pct, the worst absolute error of
+an output current against its ratio. benches/pair.sp runs diffpair at a 200 uA tail with both
+drains at vdd, closes an ideal loop of 1e9 V/A from the drain current difference to the
+differential gate voltage, and prints offset_mv. benches/README.md gives their operating points
+and the tests that hold each figure to a second method (a DC sweep of the pair's input, and the
+mirror's output conductance with the drains 0.3 V apart).
+
+Both run as the stretch rows of the primitives' table, 40 mismatch samples at tt on the extracted
+cells. In ``signoff run signoff/primitives.toml`` (signoff 1.6c, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - greatest of 40
+     - samples over
+     - hand sigma
+   * - mirror_ratio_mc
+     - 1 %
+     - 2.897 % (sample 24)
+     - 15
+     - 1.14 % (mirror_n)
+   * - pair_offset_mc
+     - 5 mV
+     - 4.731 mV (sample 17)
+     - 0
+     - 1.76 mV
+
+The mirror row is missed and stays in signoff/pending. mirror_n's single input unit sets it:
+one unit of 4 by 2 um against four spreads the ratio by 1.14 % by hand from the kit's delvto
+and factuo mismatch constants, and every one of 40 samples within 1 % needs a spread near 0.4 %,
+about eight times the gate area at the same overdrive. mirror_p's outputs spread by 0.36 % and
+0.31 %. The pair meets its row with little room, since a spread of 1.76 mV puts about one set of
+40 samples in six over 5 mV.
+

@@ -21,6 +21,9 @@ Sign-off is `signoff run signoff/primitives.toml` and `signoff run signoff/lna.t
 | input_pair | the LNA's input device M1 (96 fingers of 5 um) with its cascode M2 on top, inside a ptap1 guard ring | signoff/primitives.toml |
 | spiral_ls | inductor2 of 3 turns, about 3.1 nH (Ls), in a ptap1 substrate ring | signoff/primitives.toml |
 | spiral_ld | inductor2 of 9 turns, about 24 nH (Ld), in a ptap1 substrate ring | signoff/primitives.toml |
+| mirror_n | 1:4 common-centroid mirror of nmosHV units, 4 by 2 um, with end dummies, in a ptap1 ring | signoff/primitives.toml |
+| mirror_p | 1:1:2 common-centroid mirror of pmosHV units placed as 2:2:4, in a ptap1 ring | signoff/primitives.toml |
+| diffpair | nmosHV pair of 8 units a side in ABBA order, two rows, with end dummies, in a ptap1 ring | signoff/primitives.toml |
 | lna | not drawn yet | signoff/lna.toml |
 
 The schematics in schematic/ are SPICE typed by hand, with kit device names only, and `make` does not write them. The kit has no ngspice model for its inductor2 spiral, so `make` writes one from the kit's ITF and process specification into build/models/, and models/inductor2.spice is the committed copy that sign-off includes. Everything that is not built or not met yet is a row of signoff/pending.
@@ -32,6 +35,8 @@ The schematics in schematic/ are SPICE typed by hand, with kit device names only
 - `zebwire/primitives/` holds the primitives, each a function that returns a cell and a record of its devices.
 - `zebwire/primitives/spiral.py` also writes the spiral's lumped model, and `benches/spiral_formulas.py` prints the gap between its two inductance formulas.
 - `zebwire/checks/guardring.py` is our own check that a primitive that asks for a guard ring has a closed one, with contacts all along it.
+- `zebwire/checks/centroid.py` is our own check that every device of a common-centroid array has its centroid within one database unit of the array's centre.
+- benches/mirror.sp and benches/pair.sp print the mirrors' ratio error and the pair's offset for the mismatch rows of the primitives' table.
 - `zebwire/cells.py` draws the test cells, and `zebwire/build.py` writes them with their records into build/gds/.
 
 Design notes are in doc/.
