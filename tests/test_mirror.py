@@ -182,6 +182,7 @@ refused("kind", array(kind="rfnmosHV"))
 refused("uneven", array(grid=[["D", "A", "D"], ["D", "D"]]))
 refused("stranger", array(grid=[["D", "B", "D"]]))
 refused("no_exit", array(exits={"g": "east"}))
+refused("no_track", array(drain_nets=[]))
 refused("dummies_only", array(grid=[["D", "D"]]))
 three = [["D", "A", "A", "A", "D"]]
 refused("via", array(grid=three, current_ma=0.41))
@@ -266,6 +267,7 @@ def test_pair_sides_run_the_same_length_and_cross_the_same_wires(drawn):
     ("uneven", "rows of equal, non-zero length"),
     ("stranger", "names device B, which is not given"),
     ("no_exit", "net d has no exit side"),
+    ("no_track", "device A's gate or drain net has no track"),
     ("dummies_only", "dummies only"),
     ("via", "net d: 0.41 mA through one Via2 cut, which carries 0.4 mA"),
     ("stripe", "net s: 0.161 mA on 0.16 um of Metal1, which carries 0.16 mA"),

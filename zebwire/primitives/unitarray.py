@@ -9,6 +9,9 @@ SIDES = ("west", "east")
 UNIT_GAP = 0.6         # um of Activ space between neighbouring units
 TRACK = 0.3            # Metal2 gate and drain tracks
 TRACK_PITCH = 0.6
+FIRST_DRAIN = 0.6      # um from the Activ's bottom down to the first drain track's centre
+GATE_GAP = 0.1         # um from the gate contacts' poly up to the first gate track
+RAIL_SPACE = 0.25      # um of Metal1 from the drain stubs down to the rail, over M1.e's 0.22
 COLUMN_GAP = 0.6       # from the row's end to the first Metal3 column, and between columns
 RAIL_TIE = 1.0         # an ntap1 rail is kept 1 um tall, or its nBuLay fails NBL.a
 ROW_GAP = 0.4          # Metal1 of a row's gate pads to the next row's rail
@@ -30,20 +33,12 @@ class UnitShape:
             raise pcell.PCellError(f"{variant.name}: not one Activ, one gate and two Metal1 stripes as expected")
         self.active, self.gate = actives[0], gates[0]
         self.source, self.drain = stripes
-        self.well = self.implant = None
+        self.implant = None
         if kind == "pmosHV":
             implants = boxes(layout, variant, tech, "pSD")
             if len(implants) != 1:
                 raise pcell.PCellError(f"{variant.name}: a pmosHV without one pSD box")
             self.implant = implants[0]
-            wells = boxes(layout, variant, tech, "NWell")
-            if len(wells) != 1:
-                raise pcell.PCellError(f"{variant.name}: a pmosHV without one NWell box")
-            self.well = wells[0]
-
-    @property
-    def channel(self):
-        return Box(self.gate.left, self.active.bottom, self.gate.right, self.active.top)
 
 
 def unit_array(layout, name, kind, w, l, grid, devices, source, body, gate_nets, drain_nets, exits,
@@ -72,6 +67,9 @@ def unit_array(layout, name, kind, w, l, grid, devices, source, body, gate_nets,
         for unit in row:
             if unit not in devices:
                 raise ArrayError(f"{name}: the grid names device {unit}, which is not given")
+    for device, spec in devices.items():
+        if not spec["dummy"] and (spec["G"] not in gate_nets or spec["D"] not in drain_nets):
+            raise ArrayError(f"{name}: device {device}'s gate or drain net has no track")
     for net in set(gate_nets) | set(drain_nets):
         if exits.get(net) not in SIDES:
             raise ArrayError(f"{name}: net {net} has no exit side (west or east)")
@@ -86,7 +84,6 @@ def unit_array(layout, name, kind, w, l, grid, devices, source, body, gate_nets,
     contact_to_active = tech.rule("Cnt_e")
     poly_over_contact = tech.rule("Cnt_d")
     metal1_end = tech.rule("M1_c1")
-    metal1_space = tech.rule("M1_e")
     via = tech.rule("V1_a")
     via_end = tech.rule("V1_c1")
     pad = snap(via + 2 * tech.rule("V1_c"), up=True)
@@ -99,10 +96,9 @@ def unit_array(layout, name, kind, w, l, grid, devices, source, body, gate_nets,
     pitch = snap(active.width + UNIT_GAP)
     contact_low = snap(active.top + contact_to_active)
     poly_top = snap(contact_low + contact + poly_over_contact)
-    gate_tracks = [snap(poly_top + 0.1 + TRACK / 2 + index * TRACK_PITCH) for index in range(len(gate_nets))]
-    drain_tracks = [-snap(0.6 + index * TRACK_PITCH) for index in range(len(drain_nets))]
-    lowest = min(drain_tracks, default=-0.3)
-    rail_top = snap(lowest - via / 2 - via_end - metal1_space - 0.03)
+    gate_tracks = [snap(poly_top + GATE_GAP + TRACK / 2 + index * TRACK_PITCH) for index in range(len(gate_nets))]
+    drain_tracks = [-snap(FIRST_DRAIN + index * TRACK_PITCH) for index in range(len(drain_nets))]
+    rail_top = snap(min(drain_tracks) - via / 2 - via_end - RAIL_SPACE)
     rail_height = RAIL_TIE if kind == "pmosHV" else strap_width(tech, "Metal1", current_ma, source, least=0.6)
     rail_bottom = snap(rail_top - rail_height)
     pad_top = snap(max(gate_tracks, default=poly_top) + via / 2 + via_end)
