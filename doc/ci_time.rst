@@ -2,39 +2,56 @@ CI run times
 ============
 
 We keep the CI table from measured times only. Each figure below is from one run of
-``.ci/run`` on a fresh clone of commit 2444da9 with an empty HOME and ``CI=true`` on
-2026-12-24, on this 8-core machine, once with all cores and once pinned to two cores with
-``taskset -c 0,1`` on the CI process. The pip and apt steps found everything installed.
+``.ci/run`` on a fresh clone with an empty HOME and ``CI=true`` on this 8-core machine. The
+pip and apt steps found everything installed. The first column is from commit dff0bce on
+2026-12-24, with the mirrors and the pair. The two older columns are from commit 2444da9 on
+2026-12-24, once with all cores and once pinned to two cores with ``taskset -c 0,1`` on the CI
+process.
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - 8 cores (s)
-     - 2 cores (s)
-   * - unit tests (418, and 2 listed misses)
+     - dff0bce, 8 cores (s)
+     - 2444da9, 8 cores (s)
+     - 2444da9, 2 cores (s)
+   * - unit tests (668 at dff0bce and 418 at 2444da9, and 2 listed misses)
+     - 56
      - 43
      - 41
-   * - ``signoff run signoff/primitives.toml``, six cells and three faults
+   * - ``signoff run signoff/primitives.toml``, nine cells and four faults at dff0bce, six cells
+       and three faults at 2444da9
+     - 34
      - 26
      - 54
    * - ``signoff run signoff/lna.toml``, no layout yet
      - 1
+     - 1
      - 0
-   * - ``make all`` and ``make check``, with the six layouts, the spiral model and our
-       guard-ring check
+   * - ``make all`` and ``make check``, with the layouts, the spiral model and our guard-ring and
+       centroid checks
+     - 116
      - 88
      - 113
    * - whole ``.ci/run``
+     - 118
      - 89
      - 114
+
+The three new cells (mirror_n, mirror_p and diffpair) took 10 s of sign-off on their own, in a
+scratch copy of the project whose signoff/primitives.toml listed only them, their centroid fault
+and their two benches. That is drc, lvs and pex of the three cells, both benches at three
+corners and 40 mismatch samples each on the extracted netlists, and the fault. The unit tests
+grew by 250, most of them the centroid check's cases (108), the mirror's ratios and refusals
+(112) and the bench comparisons (30), which together add about 13 s.
 
 The 8-core sign-off of the primitives took 19 s at commit 9927917, with four cells. Its lvs
 now runs the kit's KLayout deck on each spiral, which took 1.5 s for spiral_ls.
 
 The unit tests run one after another, so most of their time is KLayout starting up (about 3 s
 for each run that loads SG13_dev) and they gain little from more cores. Each fault of the
-primitives rebuilds input_pair in its own copy of the project before its check runs.
+primitives rebuilds the one cell that it touches (input_pair, or mirror_n for the centroid fault) in
+its own copy of the project before its check runs.
 
 The LNA is not drawn yet, so the plan's 2-core run of the whole block is still to come, and
 the table will grow with each block, bench and fault.
