@@ -408,8 +408,9 @@ The areas and the wiring (input_pair 405.8 fF and 541 resistors, rfnmos_unit 21.
 resistors, with ``parasitics = "rc"``) are from ``signoff run signoff/primitives.toml`` (signoff
 1.6c, 2026-12-23), and the spirals' areas from the same command on 2026-12-24. The same command
 on 2026-12-24 gave the areas of the mirrors and the pair, and their wiring of 18.57 fF
-(mirror_n), 42.96 fF (mirror_p) and 65.48 fF (diffpair). Each of the three passed drc, lvs and
-pex at its first run, and the guard-ring and centroid checks pass on all three. M1 is the plan's starting size and will be resized by the sizing code.
+(mirror_n), 42.96 fF (mirror_p) and 65.48 fF (diffpair). All three pass drc, lvs and pex, and
+the guard-ring and centroid checks pass on all three. Before the row's pSD box was added, the
+kit's deck failed mirror_p on pSD.b, because neighbouring units' own pSD lay 0.24 um apart. M1 is the plan's starting size and will be resized by the sizing code.
 
 Mirror and pair benches
 -----------------------
