@@ -439,6 +439,14 @@ def test_record_that_cannot_be_judged_cannot_run(tech, case, words):
         clean(tech).check(record(case))
 
 
+@pytest.mark.parametrize("value", [float("inf"), float("nan")])
+def test_size_that_is_no_finite_number_cannot_run(tech, value):
+    changed = record("guardring_pair.json")
+    changed["devices"][0]["instances"][0]["w"] = value
+    with pytest.raises(guardring.CannotRun, match="instance 0 has no number 'w'"):
+        clean(tech).check(changed)
+
+
 # SPIRAL RECORDS, whose sizes are w, s, d and nr_r of the device, not w, l and ng of each instance
 def test_spiral_record_needs_no_mos_sizes(tech):
     assert Drawing(tech, "spiral").check(record("guardring_spiral.json")) == []

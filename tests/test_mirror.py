@@ -167,8 +167,7 @@ def refused(key, make):
 
 
 def array(**change):
-    asked = dict(kind="nmosHV", w=2.0, l=1.0, grid=[["D", "A", "D"]],
-                 devices={"A": {"G": "g", "D": "d", "dummy": False}, "D": {"G": "s", "D": "s", "dummy": True}},
+    asked = dict(kind="nmosHV", w=2.0, l=1.0, grid=[["A"]], devices={"A": {"G": "g", "D": "d"}},
                  source="s", body="s", gate_nets=["g"], drain_nets=["d"], exits={"g": "east", "d": "east"},
                  current_ma=0.1)
     asked.update(change)
@@ -179,12 +178,12 @@ refused("short", array(l=0.44))
 refused("narrow", array(w=0.29))
 refused("wide", array(w=10.01))
 refused("kind", array(kind="rfnmosHV"))
-refused("uneven", array(grid=[["D", "A", "D"], ["D", "D"]]))
-refused("stranger", array(grid=[["D", "B", "D"]]))
+refused("uneven", array(grid=[["A"], ["A", "A"]]))
+refused("stranger", array(grid=[["B"]]))
 refused("no_exit", array(exits={"g": "east"}))
 refused("no_track", array(drain_nets=[]))
-refused("dummies_only", array(grid=[["D", "D"]]))
-three = [["D", "A", "A", "A", "D"]]
+refused("dummy_name", array(grid=[["DUMMY"]], devices={"DUMMY": {"G": "g", "D": "d"}}))
+three = [["A", "A", "A"]]
 refused("via", array(grid=three, current_ma=0.41))
 refused("via_inside", array(grid=three, current_ma=0.4))
 refused("stripe", array(current_ma=0.161))
@@ -268,7 +267,7 @@ def test_pair_sides_run_the_same_length_and_cross_the_same_wires(drawn):
     ("stranger", "names device B, which is not given"),
     ("no_exit", "net d has no exit side"),
     ("no_track", "device A's gate or drain net has no track"),
-    ("dummies_only", "dummies only"),
+    ("dummy_name", "the device name DUMMY is kept for the end units"),
     ("via", "net d: 0.41 mA through one Via2 cut, which carries 0.4 mA"),
     ("stripe", "net s: 0.161 mA on 0.16 um of Metal1, which carries 0.16 mA"),
     ("outputs", "ratio 1:2 has 1 outputs but 2 output nets"),

@@ -124,7 +124,7 @@ PAIR = {"w": 4.0, "l": 1.0, "units": 8, "rows": 2, "current_ma": 0.4,
 PIN = 1.0    # um of a column's top end that carries its pin
 
 
-def ringed(layout, name, inner, built, tech, ring_net="vss"):
+def ringed(layout, name, inner, built, tech):
     """inner placed at the origin of a new top cell inside a ptap1 ring, its columns pinned at their top."""
     top = layout.create_cell(name)
     drawing = Drawing(layout, top, tech)
@@ -134,7 +134,7 @@ def ringed(layout, name, inner, built, tech, ring_net="vss"):
     width = snap((outer.width - content.width) / 2 - RING_CLEARANCE)
     for net, (layer, box) in built["ports"].items():
         drawing.pin(layer, Box(box.left, box.top - PIN, box.right, box.top), net)
-    drawing.pin("Metal1", Box(outer.left, outer.bottom, outer.right, outer.bottom + width), ring_net)
+    drawing.pin("Metal1", Box(outer.left, outer.bottom, outer.right, outer.bottom + width), "vss")
     record = {"cell": name, "ring": True, "devices": built["devices"], "arrays": [built["array"]]}
     return top, record, outer, width
 
@@ -142,10 +142,9 @@ def ringed(layout, name, inner, built, tech, ring_net="vss"):
 def mirror_cell(name):
     def draw(layout, tech=None):
         tech = tech or Tech()
-        sizes = dict(MIRRORS[name])
-        inner, built = mirror(layout, f"{name}_array", tech=tech, **sizes)
+        inner, built = mirror(layout, f"{name}_array", tech=tech, **MIRRORS[name])
         top, record, outer, width = ringed(layout, name, inner, built, tech)
-        if sizes["nets"]["source"] == "vss":
+        if MIRRORS[name]["nets"]["source"] == "vss":
             # the sources are the substrate's net, so every rail runs on to the ring
             drawing = Drawing(layout, top, tech)
             for rail in built["rails"]:

@@ -3,7 +3,8 @@ import sys
 from fractions import Fraction
 from pathlib import Path
 
-from zebwire.checks.common import CannotRun, cell_of, db, flat, instances_of, judge_pair, read_json, record_cell
+from zebwire.checks.common import (CannotRun, cell_of, db, flat, instances_of, is_number, judge_pair, read_json,
+                                   record_cell)
 from zebwire.checks.common import main as run_checks
 from zebwire.tech import KitError, Tech
 
@@ -17,15 +18,6 @@ TOLERANCE_DBU = 1
 
 
 # RECORD
-def _is_number(value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        return False
-    try:
-        return math.isfinite(value)
-    except OverflowError:
-        return False
-
-
 def _finite_everywhere(value, where):
     """A JSON float of 1e999 reads as infinity, so every number of the record is looked at."""
     if isinstance(value, float) and not math.isfinite(value):
@@ -54,10 +46,10 @@ def _validate_instances(device, where):
     name = device["name"]
     for number, instance in enumerate(instances_of(device, where)):
         for key in ("row", "column"):
-            if not _is_number(instance.get(key)):
+            if not is_number(instance.get(key)):
                 raise CannotRun(f"{where}: device {name} instance {number} has no number '{key}'")
         centre = instance.get("centre")
-        if not isinstance(centre, list) or len(centre) != 2 or not all(map(_is_number, centre)):
+        if not isinstance(centre, list) or len(centre) != 2 or not all(map(is_number, centre)):
             raise CannotRun(f"{where}: device {name} instance {number} has no centre of two numbers")
 
 
@@ -104,7 +96,7 @@ def validate_record(record, where="record"):
             _validate_instances(known[device], where)
 
         box = array.get("box")
-        if not isinstance(box, list) or len(box) != 4 or not all(map(_is_number, box)):
+        if not isinstance(box, list) or len(box) != 4 or not all(map(is_number, box)):
             raise CannotRun(f"{place}: box is not four numbers [left, bottom, right, top]")
         left, bottom, right, top = box
         if left > right or bottom > top:

@@ -1,4 +1,5 @@
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -14,6 +15,16 @@ PASS, FAIL, CANNOT_RUN = 0, 1, 2
 
 class CannotRun(Exception):
     """The check cannot judge this cell: its inputs are missing, garbled or hold nothing to judge."""
+
+
+def is_number(value):
+    """A finite int or float of a record, never a bool."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return False
+    try:
+        return math.isfinite(value)
+    except OverflowError:
+        return False
 
 
 def read_json(path):

@@ -1,7 +1,8 @@
 import sys
 from pathlib import Path
 
-from zebwire.checks.common import CannotRun, cell_of, db, flat, instances_of, judge_pair, read_json, record_cell
+from zebwire.checks.common import (CannotRun, cell_of, db, flat, instances_of, is_number, judge_pair, read_json,
+                                   record_cell)
 from zebwire.checks.common import main as run_checks
 from zebwire.pcell import MOS
 from zebwire.tech import KitError, Tech
@@ -16,10 +17,6 @@ CONTACT_PITCHES = 2
 
 
 # RECORD
-def _is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
-
-
 def validate_record(record, where="record"):
     """The record as written by the generators, or CannotRun saying what is wrong with it."""
     cell = record_cell(record, where)
@@ -43,11 +40,11 @@ def validate_record(record, where="record"):
         if kind in MOS:
             for number, instance in enumerate(instances):
                 for key in ("w", "l", "ng"):
-                    if not _is_number(instance.get(key)):
+                    if not is_number(instance.get(key)):
                         raise CannotRun(f"{where}: cell {cell}: device {name} instance {number} has no number '{key}'")
         elif kind == "inductor2":
             for key in ("w", "s", "d", "nr_r"):
-                if not _is_number(device.get(key)):
+                if not is_number(device.get(key)):
                     raise CannotRun(f"{where}: cell {cell}: device {name} has no number '{key}'")
         else:
             raise CannotRun(f"{where}: cell {cell}: device {name} is a {kind}, which the check does not know")

@@ -1,8 +1,6 @@
 from zebwire.primitives.unitarray import ArrayError, unit_array
 from zebwire.tech import Tech
 
-DUMMY = "DUMMY"
-
 
 def pattern(units, rows):
     """ABBA groups along each row, turned to BAAB on every other row, so each row is symmetric."""
@@ -37,12 +35,8 @@ def diffpair(layout, name, w, l, units, nets, current_ma, rows=1, tech=None):
     signals = [nets[key] for key in ("ga", "gb", "da", "db", "source")]
     if len(set(signals)) != len(signals):
         raise ArrayError(f"{name}: the gate, drain and source nets must all differ")
-    grid = [[DUMMY] + [f"M{side}" for side in row] + [DUMMY] for row in pattern(units, rows)]
-    devices = {
-        "MA": {"G": nets["ga"], "D": nets["da"], "dummy": False},
-        "MB": {"G": nets["gb"], "D": nets["db"], "dummy": False},
-        DUMMY: {"G": nets["source"], "D": nets["source"], "dummy": True},
-    }
+    grid = [[f"M{side}" for side in row] for row in pattern(units, rows)]
+    devices = {"MA": {"G": nets["ga"], "D": nets["da"]}, "MB": {"G": nets["gb"], "D": nets["db"]}}
     exits = {nets["ga"]: "west", nets["da"]: "west", nets["gb"]: "east", nets["db"]: "east"}
     cell, built = unit_array(layout, name, "nmosHV", w, l, grid, devices, nets["source"], nets["body"],
                              gate_nets=[nets["ga"], nets["gb"]], drain_nets=[nets["da"], nets["db"]],

@@ -4,8 +4,6 @@ from fractions import Fraction
 from zebwire.primitives.unitarray import ArrayError, unit_array
 from zebwire.tech import Tech
 
-DUMMY = "DUMMY"
-
 
 def ratio_text(counts):
     return ":".join(str(count) for count in counts)
@@ -96,9 +94,8 @@ def mirror(layout, name, kind, w, l, ratio, nets, current_ma, rows=None, scale=T
     rows = choose_rows(sum(counts), rows, rough_pitch)
 
     names = [f"M{index}" for index in range(len(counts))]
-    grid = [[DUMMY] + [names[index] for index in row] + [DUMMY] for row in pattern(counts, rows)]
-    devices = {device: {"G": nets["in"], "D": drain, "dummy": False} for device, drain in zip(names, drains)}
-    devices[DUMMY] = {"G": nets["source"], "D": nets["source"], "dummy": True}
+    grid = [[names[index] for index in row] for row in pattern(counts, rows)]
+    devices = {device: {"G": nets["in"], "D": drain} for device, drain in zip(names, drains)}
     cell, built = unit_array(layout, name, kind, w, l, grid, devices, nets["source"], nets["body"],
                              gate_nets=[nets["in"]], drain_nets=drains,
                              exits={net: "east" for net in drains}, current_ma=current_ma, tech=tech)

@@ -5,6 +5,7 @@ from zebwire.tech import Tech
 
 KINDS = {"nmosHV": "sg13_hv_nmos", "pmosHV": "sg13_hv_pmos"}
 SIDES = ("west", "east")
+DUMMY = "DUMMY"        # the device of every row's end units
 
 UNIT_GAP = 0.6         # um of Activ space between neighbouring units
 TRACK = 0.3            # Metal2 gate and drain tracks
@@ -46,8 +47,9 @@ def unit_array(layout, name, kind, w, l, grid, devices, source, body, gate_nets,
     """Unit devices of one PCell size placed on a grid of rows, with their gates, drains and
     sources routed to columns at the array's sides.
 
-    grid lists each row's device names from west to east; devices maps each name to its gate and
-    drain nets and whether it is a dummy. A dummy's gate and drain join the source rail. gate_nets
+    grid lists each row's device names from west to east, and devices maps each name to its gate
+    and drain nets. Every row gets a dummy unit at each end, whose gate and drain join the source
+    rail. gate_nets
     and drain_nets give the order of the Metal2 tracks from the active outwards (the order turns
     over on every other row), exits the side of each net's Metal3 column. Returns the cell and a
     dict of its record, ports and rails.
@@ -63,13 +65,19 @@ def unit_array(layout, name, kind, w, l, grid, devices, source, body, gate_nets,
         raise ArrayError(f"{name}: unit w {w:g} um outside {widths[0]:g} to {widths[1]:g} um")
     if not grid or any(not row for row in grid) or len({len(row) for row in grid}) != 1:
         raise ArrayError(f"{name}: the grid must hold rows of equal, non-zero length")
+    if DUMMY in devices:
+        raise ArrayError(f"{name}: the device name {DUMMY} is kept for the end units")
     for row in grid:
         for unit in row:
             if unit not in devices:
                 raise ArrayError(f"{name}: the grid names device {unit}, which is not given")
     for device, spec in devices.items():
-        if not spec["dummy"] and (spec["G"] not in gate_nets or spec["D"] not in drain_nets):
+        if spec["G"] not in gate_nets or spec["D"] not in drain_nets:
             raise ArrayError(f"{name}: device {device}'s gate or drain net has no track")
+    active_units = [unit_name for row in grid for unit_name in row]
+    grid = [[DUMMY] + list(row) + [DUMMY] for row in grid]
+    devices = {**{device: {**spec, "dummy": False} for device, spec in devices.items()},
+               DUMMY: {"G": source, "D": source, "dummy": True}}
     for net in set(gate_nets) | set(drain_nets):
         if exits.get(net) not in SIDES:
             raise ArrayError(f"{name}: net {net} has no exit side (west or east)")
@@ -125,9 +133,6 @@ def unit_array(layout, name, kind, w, l, grid, devices, source, body, gate_nets,
                       (snap(row_length + reach), snap(row_length + reach + source_width))]
 
     # CURRENT SHARES, in proportion to each device's units
-    active_units = [unit_name for row in grid for unit_name in row if not devices[unit_name]["dummy"]]
-    if not active_units:
-        raise ArrayError(f"{name}: the grid holds dummies only")
     net_current = {}
     for unit_name in active_units:
         net = devices[unit_name]["D"]
