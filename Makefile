@@ -8,11 +8,12 @@ ARRAYS := mirror_n mirror_p diffpair
 SOURCES := $(wildcard zebwire/*.py zebwire/primitives/*.py)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 MODELS := build/models/inductor2.spice
+SCHEMATICS := build/schematic/lna.spice
 CONFIGS := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all check test guardring centroid signoff pending clean
+.PHONY: all check test guardring centroid startup signoff pending clean
 
-all: $(LAYOUTS) $(MODELS)
+all: $(LAYOUTS) $(MODELS) $(SCHEMATICS)
 
 # The kit's PCell library writes its preprocessed modules into TMPDIR under fixed names and
 # deletes them after loading, so KLayout runs that start together need a TMPDIR each.
@@ -24,10 +25,14 @@ build/gds/%.gds: $(SOURCES)
 build/models/inductor2.spice: zebwire/primitives/spiral.py zebwire/tech.py
 	$(PYTHON) -m zebwire.primitives.spiral model $@
 
+build/schematic/lna.spice: schematic/lna.point.json $(wildcard zebwire/sizing/*.py) zebwire/primitives/spiral.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m zebwire.sizing.lna schematic $< $@
+
 # Each step runs even when an earlier one fails, so the pending list is always printed.
 check: all
 	@status=0; \
-	for step in test guardring centroid signoff; do $(MAKE) --no-print-directory $$step || status=1; done; \
+	for step in test guardring centroid startup signoff; do $(MAKE) --no-print-directory $$step || status=1; done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
@@ -40,7 +45,10 @@ guardring: $(LAYOUTS)
 centroid: $(ARRAYS:%=build/gds/%.gds)
 	$(PYTHON) -m zebwire.checks.centroid $(foreach c,$(ARRAYS),build/gds/$(c).gds build/gds/$(c).json)
 
-signoff: $(LAYOUTS) $(MODELS)
+startup:
+	$(PYTHON) benches/startup.py
+
+signoff: $(LAYOUTS) $(MODELS) $(SCHEMATICS)
 	@status=0; for config in $(CONFIGS); do \
 	    start=$$(date +%s); signoff run $$config || status=1; \
 	    echo "make: signoff run $$config took $$(( $$(date +%s) - start )) s"; \

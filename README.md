@@ -4,8 +4,8 @@ Zebwire is a Python library on klayout.db that draws our SG13G2 RF layout primit
 
 ## Use
 
-    make          # draws every layout and its device record into build/gds/
-    make check    # runs the unit tests, our own layout checks and sign-off, then prints signoff/pending
+    make          # draws every layout and its device record into build/gds/, and writes the LNA schematic and spiral model
+    make check    # runs the unit tests, our own layout checks, our start-up bench and sign-off, then prints signoff/pending
 
 `make check` needs the IHP kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen, ngspice and pdftotext on PATH, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off tool that the project needs. `.ci/run` installs make, patch, git and pdftotext (poppler-utils) with apt where they are missing, then the Python packages, and runs `make check`.
 
@@ -24,9 +24,9 @@ Sign-off is `signoff run signoff/primitives.toml` and `signoff run signoff/lna.t
 | mirror_n | 1:4 common-centroid mirror of nmosHV units, 4 by 2 um, with end dummies, in a ptap1 ring | signoff/primitives.toml |
 | mirror_p | 1:1:2 common-centroid mirror of pmosHV units placed as 2:2:4, in a ptap1 ring | signoff/primitives.toml |
 | diffpair | nmosHV pair of 8 units a side in ABBA order, two rows, with end dummies, in a ptap1 ring | signoff/primitives.toml |
-| lna | not drawn yet | signoff/lna.toml |
+| lna | schematic only, not drawn yet: the whole block from kit devices and the inductor2 model | signoff/lna.toml |
 
-The schematics in schematic/ are SPICE typed by hand, with kit device names only, and `make` does not write them. The kit has no ngspice model for its inductor2 spiral, so `make` writes one from the kit's ITF and process specification into build/models/, and models/inductor2.spice is the committed copy that sign-off includes. Everything that is not built or not met yet is a row of signoff/pending.
+The schematics of the test cells in schematic/ are SPICE typed by hand, with kit device names only. schematic/lna.spice is written by the sizing code from the design point in schematic/lna.point.json, which the sizing search chose; `make` writes it again into build/schematic/ and sign-off holds the two equal. The kit has no ngspice model for its inductor2 spiral, so `make` writes one from the kit's ITF and process specification into build/models/, and models/inductor2.spice is the committed copy that sign-off includes. Everything that is not built or not met yet is a row of signoff/pending.
 
 ## Layout
 
@@ -39,4 +39,13 @@ The schematics in schematic/ are SPICE typed by hand, with kit device names only
 - benches/mirror.sp and benches/pair.sp print the mirrors' ratio error and the pair's offset for the mismatch rows of the primitives' table.
 - `zebwire/cells.py` draws the test cells, and `zebwire/build.py` writes them with their records into build/gds/.
 
-Design notes are in doc/.
+## Sizing
+
+- `zebwire/sizing/models.py` reads the PSP model cards and corner factors of the kit's ngspice models, and gives the gate-oxide capacitance from the model's own toxo.
+- `zebwire/sizing/netlist.py` writes the LNA subcircuit from a design point, M1 and M2 finger by finger.
+- `python3 -m zebwire.sizing.search WIDE LOCAL SEED` is the bounded sizing search. It runs each point in its own folder under build/sizing/search, one ngspice thread a run, and prints the front of hot NF against compression and supply current. It takes about an hour on seven cores and is not part of `make check`.
+- `python3 -m zebwire.sizing.lna choose RESULTS.json` writes the chosen point and the schematic, and `python3 -m zebwire.sizing.lna table` prints the sizing table, each quantity by hand and by simulation.
+- `python3 -m zebwire.sizing.crossings` runs the op bench at the crossings outside the lock's corners.
+- benches/op.sp, benches/tempco.sp and benches/spiral_formulas.py are the LNA's sign-off benches so far, and `make startup` runs our own start-up bench (benches/startup.py) at the nine points.
+
+Design notes are in doc/, the LNA's in doc/lna_design.md.

@@ -56,3 +56,53 @@ tests/test_mirror_pair_benches.py holds both decks to a second method:
 - The mirror without mismatch under 0.05 %, and with the output drains 0.3 V up against the hand value above from the same run, within 10 % and with the same sign.
 - Ideal currents and voltages planted in copies of the schematics, which set each mirror output in turn as the worst, and put each figure 1 to 2 % either side of its row's limit.
 - Each deck prints its figure once, runs at ss and ff, and fails without a figure on a garbled or missing schematic.
+
+## op.sp
+
+The bench holds the LNA at vdd from `{vdd}` with vss at 0, iref_test at 0 V through Vtest, which measures its current, and 1 pF (`{cload}`) from each output to ground. rfin has no source and sits at the replica's bias through Rb. One op prints `idd_ma`, the current drawn from vdd by the whole block, and `iref_ua`, the current out of iref_test.
+
+`signoff run signoff/lna.toml` on the schematic (build/signoff/lna/spec/op), idd_ma / iref_ua:
+
+| corner | -40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| tt, typ | 4.917 / 18.573 | 4.788 / 18.482 | 4.718 / 18.579 |
+| ss, wcs | 4.624 / 17.481 | 4.487 / 17.331 | 4.387 / 17.286 |
+| ff, bcs | 5.272 / 19.905 | 5.154 / 19.897 | 5.127 / 20.190 |
+
+The supply row's 6 mA leaves 0.73 mA at ff -40 °C.
+
+## tempco.sp
+
+The same circuit. A `.control` loop sets `option temp` to -40, 27 and 125 °C and runs op at each, keeping i(Vtest) in a plot of its own, then prints `bias_change_pct`, the greatest minus the least of the three over the value at 27 °C, in percent. ngspice reports each op at its own temperature, and the loop agrees with three separate op runs at `.temp` -40, 27 and 125 at tt: 18.5734, 18.4825 and 18.5792 uA give 0.5236 %, and the loop prints 0.52356 %.
+
+`signoff run signoff/lna.toml` (build/signoff/lna/spec/tempco) gives 0.524 % at tt, 1.126 % at ss and 1.473 % at ff, against the 5 % of the stretch row bias_tempco.
+
+## startup.sp and startup.py
+
+Our own bench, run by `make startup` and not by signoff. vdd is a pwl ramp from 0 V with a dc value of `{vdd}`: op uses the dc value, and ngspice says so, while tran starts from the ramp's 0 V, where every node is at 0. The deck runs op, a 1 us ramp to 11 us, then `alterparam ramp=1m` and `reset` and a 1 ms ramp to 1.01 ms. The last point of each tran, 10 us after the ramp, gives three ratios against the op: the PTAT current as v(xdut.s4) across Rs, the CTAT current as v(xdut.x) across Rc, and their sum at iref_test. It prints `startup_1us_pct` and `startup_1ms_pct`, the worst absolute departure of the three in percent, and each ratio (`ptat_1us_ratio` and so on). A tran whose last point falls short of its end gives no figures.
+
+benches/startup.py writes signoff's header (the kit's corner libraries, `.temp`, `.param vdd` and the corner's parameters from signoff/lna.limits.toml, models/inductor2.spice, then the schematic) and runs tt with typ, ss with wcs and ff with bcs passives, each at -40, 27 and 125 °C, in build/startup/, one ngspice thread each and at most nine at a time. It prints a line per point and ramp, checks that each printed worst is the worst of its printed ratios, and exits 1 when a current departs more than 5 % (DR19), or when a run fails, times out, prints an ngspice error or lacks a figure. It takes another schematic as its argument.
+
+The runner drops `rfmode=1` from a copy of the schematic, so M1, M2 and the replica run on the kit's quasi-static PSP model. With rfmode=1 they take the NQS model (pspnqs103va, swnqs 5), and ramps stopped with a timestep too small at one to four of the nine points, on the clean schematic or on a fault, under every setting tried: the trapezoidal rule, Gear, Gear with reltol 1e-4, backward Euler, a cshunt of 1 fF, and a 50 ohm port with DC block and Lg on rfin. The failing points moved from one setting to the next. One point took 119 s with the NQS model and 18 s without it. Both models give the same op, idd_ma 4.7877647633 at tt 27 °C.
+
+`make startup` on the schematic, worst departure of the three currents:
+
+| corner | ramp | -40 °C | 27 °C | 125 °C |
+|---|---|---|---|---|
+| tt | 1 us | 1.2e-5 % | 2.6e-5 % | 1.9e-5 % |
+| tt | 1 ms | 1.8e-4 % | 2.3e-4 % | 3.0e-5 % |
+| ss | 1 us | 2.4e-4 % | 4.1e-5 % | 2.3e-5 % |
+| ss | 1 ms | 2.1e-4 % | 1.1e-4 % | 3.1e-5 % |
+| ff | 1 us | 2.6e-6 % | 2.0e-5 % | 1.5e-5 % |
+| ff | 1 ms | 1.3e-4 % | 7.5e-5 % | 2.9e-5 % |
+
+It took 57 s with eight workers beside the sizing search.
+
+Two planted faults in signoff/lna.toml rebuild the schematic from a patched generator:
+
+- tests/faults/lna_startup_removed.patch removes XS1. The PTAT loop stays at zero, under 0.2 % of its op current, in 15 of the 18 ramps. Only the 1 ms ramp at 125 °C starts it, at tt, ss and ff.
+- tests/faults/lna_ctat_self_biased.patch puts XPc1's gate on pc, so the CTAT branch biases itself and has a zero state of its own (DR19). The op still finds it running: at tt -40 °C iref_ua is 18.32 against 18.57 without the fault, so op and tempco pass. The 1 us ramp at tt -40 °C and both ramps at ss -40 °C leave the CTAT current at 0.026 %, 0.008 % and 0.005 % of its op value and the sum at 22.6 to 24.2 %. Every other point starts the branch, and the fault is caught by those three ramps alone.
+
+## LNA tests
+
+tests/test_lna_benches.py runs op.sp at tt -40, 27 and 125 °C and tempco.sp at tt as signoff does. Each op figure is printed once and is finite, and tempco's figure is within 0.5 % of the one from the three op runs. The runner's judge is held to worst departures 0.2 % either side of 5 % in each current, both ramps, both signs and every order of the three, and must fail a garbled, missing, repeated or not-a-number figure and a printed worst that is not the worst of its ratios. startup.sp runs in a second on a stand-in for the LNA whose sources plant the ratios, and must print the planted ratios and the worst of them. The runner must fail on a missing schematic, drop only `rfmode=1` and pair each corner with signoff's passives.
