@@ -13,8 +13,9 @@ specification without simulation. The figures are the review's hand and probe va
 a test needs them.
 
 DR10 and DR18 are covered by tests of the spiral model, and DR11 by the tests of the centroid
-check and its planted fault. The last column of every other row names the issue that will build
-its test or run.
+check and its planted fault. The rows that the LNA's sizing, schematic and bias chain answer name
+their runs, each of 2026-12-24 on the schematic, before any layout. The last column of every
+other row names the issue that will build its test or run.
 
 .. list-table::
    :header-rows: 1
@@ -36,9 +37,12 @@ its test or run.
        two rppd values sets the slope. The typical total is 4.90 mA. The worst supply current is
        taken from simulation, never assumed, and must stay at or below 5.8 mA. The replica is
        cascoded to M1's drain voltage.
-     - The op bench on the schematic at the nine lock points and at ss with bcs and ff with bcs
-       at 125 °C, before layout, and the tempco bench. Built by the issue "LNA sizing code,
-       schematic and bias chain".
+     - The op bench on the schematic at the nine lock points, in ``signoff run
+       signoff/lna.toml`` (signoff 1.6c, 2026-12-24): 5.74 mA at worst (ff, -40 °C). The
+       crossings run (``python3 -m zebwire.sizing.crossings``, 2026-12-24): ff with bcs at
+       125 °C gives 5.66 mA, and ss with bcs gives 6.23 to 6.35 mA, a listed miss in
+       signoff/pending (zebwire:crossings). The tempco bench in the same sign-off run: 0.52,
+       1.13 and 1.47 % at tt, ss and ff.
    * - DR2
      - At -20 dBm the matched port sees 31.6 mV peak. With 18 dB of gain the output at 1 dB
        compression is 224 mV differential, and 1 pF is 177 Ω, so each side must swing 0.63 mA. A
@@ -49,19 +53,22 @@ its test or run.
      - The converter tail is sized from the output swing at the greatest gain, at least 2.2 mA
        in the review's fix, and is now chosen by the sizing search of DR12 within the gain
        window of DR13. The sizing code prints the P1dB bound and the greatest gain. The
-       centre-tapped inductor3 fallback was dropped again under DR14.
+       centre-tapped inductor3 fallback was dropped again under DR14. The sizing search holds
+       the compression at -20 dBm at ff and -40 °C itself, from two coherent transients, in
+       place of the 22.5 dB window.
      - The p1db bench at ff and -40 °C (greatest gain) and at ss and 125 °C, held against the
-       sizing table's P1dB bound. The bench is built by the issue "LNA RF benches on the
-       schematic", and the sizing table by the issue "LNA sizing code, schematic and bias
-       chain".
+       sizing table's P1dB bound, built by the issue "LNA RF benches on the schematic". The
+       sizing table (``python3 -m zebwire.sizing.lna table``, 2026-12-24) gives a bound of
+       -20.4 dBm from the chosen tail, and the search's transients 1.07 dB of compression at
+       -20 dBm.
    * - DR3
      - With a small Cex, Ls = Rs/ωT comes to about 0.9 nH and M1 carries 6.1 mA peak of RF
        current at -20 dBm, more than its bias, so M1 clips.
      - major
      - Cex has a lower bound that keeps M1's RF current under 0.8 of its bias, and an upper
        bound that keeps ωT_eff/ω0 at 3 or more. DR15 names the corner of each bound.
-     - A sizing table row, built by the issue "LNA sizing code, schematic and bias chain", and
-       the p1db bench, built by the issue "LNA RF benches on the schematic".
+     - The sizing table's RF-current row (2026-12-24): 0.88 of the bias at ff and -40 °C at the
+       chosen point. The p1db bench is built by the issue "LNA RF benches on the schematic".
    * - DR4
      - The plan read gain at v(rfin), the chip pin behind Lg. The pin swings 2.3 to 5.8 times
        more than the 50 Ω port, so the gain reads 7 to 15 dB low, and tuning against it would
@@ -112,9 +119,10 @@ its test or run.
        1.6 to 1.9 dB in the probe). The spec:nf entry stays and is listed as a miss if it
        misses. The sizing code prints the half-width figures.
      - Three fault entries (s11, nf, ripple). The benches that judge them are built by the issue
-       "LNA RF benches on the schematic", and the half-width figures by the issue "LNA sizing
-       code, schematic and bias chain". The entries on the laid-out block come with a later
-       issue (faults).
+       "LNA RF benches on the schematic", and the entries on the laid-out block come with a
+       later issue (faults). The sizing table's half-width rows (2026-12-24): S11 -7.0 to
+       -8.1 dB against -17.4 dB clean, ripple 0.94 to 1.14 dB against 0.49 dB clean, and NF
+       5.00 dB at ss and 125 °C against 3.72 dB, while the clean design misses the nf row.
    * - DR9
      - Each fault rebuilt the whole tree. At 8 minutes a build on 2 cores the faults alone take
        about 40 minutes, and the 2-core CI run does not end within its 60 minutes.
@@ -158,8 +166,11 @@ its test or run.
        meets every row, the search is attempt 1 of an out-of-reach record for nf, with three
        named design changes as the next attempts. The nf fault entry is then a listed miss,
        because a row that the clean design fails cannot catch a fault.
-     - The search's printed front, built by the issue "LNA sizing code, schematic and bias
-       chain". Noise at tt, ss and ff at 125 °C and p1db at ff and -40 °C on the same schematic,
+     - The search's front, ``python3 -m zebwire.sizing.search 40 16 1`` (56 points,
+       2026-12-24), in the LNA design notes: no point held supply current, compression, gain
+       and S11 together. The chosen point gives 3.72 dB of hot NF, 1.07 dB of compression at
+       -20 dBm and 17.69 dB at ss and 125 °C. It is attempt 1 of the nf row's out-of-reach
+       record in signoff/pending. Noise and p1db on the schematic with signoff's benches are
        built by the issue "LNA RF benches on the schematic".
    * - DR13
      - An undegenerated converter spreads the gain by 4.4 to 5.0 dB from ff at -40 °C to ss at
@@ -171,7 +182,10 @@ its test or run.
        capacitance (about 2.4 to 2.6 mA).
      - rf at ff and -40 °C and at ss and 125 °C, and p1db at ff and -40 °C, on the extracted
        netlist. The benches are built by the issue "LNA RF benches on the schematic". The
-       extracted run waits for a later issue (extraction) and a later issue (LNA layout).
+       extracted run waits for a later issue (extraction) and a later issue (LNA layout). With
+       the pair degenerated, the sizing search (2026-12-24) still found the gain moving by 4.0
+       to 7.4 dB from ss at 125 °C to ff at -40 °C over its 56 points, 5.9 dB on average, with
+       bias currents that are nearly flat over temperature.
    * - DR14
      - The tuned-output fallback makes hot NF worse. Its 1 mA tail narrows the pair's linear
        range, the first stage may give only 18.7 dB, and NF reaches 5.0 to 5.4 dB at ss and
@@ -187,9 +201,11 @@ its test or run.
      - Both bounds are stated at named corners and M1's current follows from them (about 3.5 mA
        for a window at every corner), or the RF-current bound is replaced by what the p1db bench
        shows.
-     - Sizing rows for both bounds at tt 27 °C, ff -40 °C and ss 125 °C, and a unit test that
-       fails when the window is empty. Built by the issue "LNA sizing code, schematic and bias
-       chain".
+     - The sizing table's rows for both bounds, and omega_T and the RF-current share at tt
+       27 °C, ff -40 °C and ss 125 °C (2026-12-24): at the chosen M1 current of 2.68 mA the
+       window is empty again, 0.91 pF needed against 0.62 pF allowed, and Cex is 0.82 pF. The
+       unit tests of the window in tests/test_sizing_lna.py fail an empty window and name both
+       bounds.
    * - DR16
      - The plan's s11 row put the 50 Ω port at rfin. The impedance at the pin is 43 - j113 Ω, so
        S11 there reads -2.2 dB against -20 to -31 dB at rfport, and every s11 item would fail.
@@ -207,10 +223,11 @@ its test or run.
      - major
      - The sizing search and the schematic write M1 finger by finger, repeating the instance
        without ``m=``, and the single-instance figure is printed as a bound.
-     - The sizing table's two NF figures, built by the issue "LNA sizing code, schematic and
-       bias chain". Noise and rf on the schematic against the same benches on the extracted
-       netlist, with the benches from the issue "LNA RF benches on the schematic", and the
-       extracted run from a later issue (extraction) and a later issue (LNA layout).
+     - The sizing table's two NF figures (2026-12-24): 4.70 to 4.75 dB at 125 °C with M1 and
+       M2 as one instance each, against 3.51 to 3.72 dB finger by finger. Noise and rf on the
+       schematic against the same benches on the extracted netlist, with the benches from the
+       issue "LNA RF benches on the schematic", and the extracted run from a later issue
+       (extraction) and a later issue (LNA layout).
    * - DR18
      - The spiral model's series resistance has no temperature coefficient. Aluminium rises
        about 0.39 %/K, 38 % from 27 to 125 °C. With a 940 Ω shunt, a loaded Q of 4 and a spiral
@@ -225,8 +242,8 @@ its test or run.
      - The spiral model's series R carries the process specification's TC1RSTM2 (3800 ppm/K)
        and TC1RSTM1 (3700 ppm/K). tests/test_spiral_model.py holds its ratio from -40 to
        125 °C to the hand value, and the inductor2 subcircuit in ngspice at 125 °C to the
-       Python model. The search comes with the issue "LNA sizing code, schematic and bias
-       chain", and the wire R with a later issue (extraction).
+       Python model. The sizing search ran with it (2026-12-24), and the wire R comes with a
+       later issue (extraction).
    * - DR19
      - The start-up test passes a reference that has only half started. A self-biased CTAT
        branch has a zero-current state of its own. The start-up branch starts the PTAT loop
@@ -238,16 +255,20 @@ its test or run.
      - At every corner and ramp the startup bench requires the PTAT current, the CTAT current
        and their sum each to settle within 5 % of its intended operating-point value. A planted
        fault holds the CTAT branch off and must fail.
-     - The startup bench at every corner with the 1 µs and 1 ms ramps, and the planted case with
-       the CTAT branch held off. Built by the issue "LNA sizing code, schematic and bias chain".
+     - ``make startup`` at the nine points with the 1 µs and 1 ms ramps: 4.2e-4 % at worst
+       (2026-12-24). In this design the CTAT branch is fed from the PTAT loop and has no zero
+       state of its own, so the planted case makes it self-biased instead
+       (lna_ctat_self_biased): op still finds it running, and the ramps at -40 °C leave it off.
+       That fault and the start-up branch removed (lna_startup_removed) both failed the bench in
+       ``signoff run signoff/lna.toml`` (2026-12-24).
 
 Not covered by the review
 -------------------------
 
 The review did not study three things: the loop stability and start-up of the reference at the
 corners, the second floorplan (rfin on the south edge), and the run times of DRC, LVS and
-transients. DR19 now gives the start-up part a failing case and a pass criterion, to be built by
-the issue "LNA sizing code, schematic and bias chain". The second floorplan is judged when a
+transients. DR19 gave the start-up part a failing case and a pass criterion, and the startup
+bench and its two planted faults now cover it. The second floorplan is judged when a
 later issue (LNA layout) builds both floorplans, and the run times go into the measured CI
 table. The reference's loop stability still has no test of its own. The planned stability bench
 takes the least Rollett μ of the block's S-parameters and does not open the reference's loop, so

@@ -34,10 +34,8 @@ XCv vcas vss cap_cmim w=36.46u l=36.46u
 XPrp rtop pb vdd vdd sg13_hv_pmos w=7.5u l=2u ng=3
 XPrc rtop pc vdd vdd sg13_hv_pmos w=30u l=2u ng=12
 XMr2_1 rtop vcas rcasc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XMr2_2 rtop vcas rcasc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XMr1_1 rcasc rtop rsource vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XMr1_2 rcasc rtop rsource vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XRr rsource vss vss rppd w=1u l=0.6523u
+XRr rsource vss vss rppd w=1u l=0.8827u
 XCr rtop vss cap_cmim w=36.46u l=36.46u
 XRb rtop rfin vss rppd w=1u l=115.8u
 
@@ -90,62 +88,6 @@ XM1_45 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XM1_46 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XM1_47 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XM1_48 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_49 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_50 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_51 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_52 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_53 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_54 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_55 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_56 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_57 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_58 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_59 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_60 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_61 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_62 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_63 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_64 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_65 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_66 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_67 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_68 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_69 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_70 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_71 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_72 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_73 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_74 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_75 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_76 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_77 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_78 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_79 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_80 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_81 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_82 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_83 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_84 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_85 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_86 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_87 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_88 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_89 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_90 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_91 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_92 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_93 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_94 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_95 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_96 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_97 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_98 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_99 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_100 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_101 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_102 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_103 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM1_104 casc rfin s1 vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XM2_1 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XM2_2 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XM2_3 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
@@ -194,66 +136,10 @@ XM2_45 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XM2_46 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XM2_47 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XM2_48 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_49 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_50 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_51 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_52 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_53 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_54 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_55 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_56 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_57 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_58 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_59 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_60 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_61 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_62 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_63 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_64 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_65 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_66 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_67 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_68 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_69 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_70 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_71 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_72 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_73 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_74 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_75 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_76 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_77 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_78 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_79 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_80 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_81 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_82 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_83 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_84 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_85 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_86 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_87 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_88 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_89 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_90 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_91 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_92 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_93 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_94 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_95 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_96 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_97 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_98 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_99 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_100 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_101 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_102 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_103 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XM2_104 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XCex rfin s1 cap_cmim w=25.14u l=25.14u
-XLs s1 vss vss inductor2 w=8u s=2.1u d=142.5u nr_r=3
-XLd vdd tank vss inductor2 w=7.5u s=2.1u d=251.8u nr_r=9
-XRsh vdd tank vss rppd w=2u l=20.56u
+XCex rfin s1 cap_cmim w=23.27u l=23.27u
+XLs s1 vss vss inductor2 w=8u s=2.1u d=218.1u nr_r=3
+XLd vdd tank vss inductor2 w=5u s=2.1u d=367.2u nr_r=9
+XRsh vdd tank vss rppd w=2u l=21.8u
 
 * CONVERTER
 XCc tank ga cap_cmim w=25.77u l=25.77u
@@ -262,14 +148,14 @@ XRd1 vdd vb vss rppd w=1u l=114.6u
 XRd2 vb vss vss rppd w=1u l=140.2u
 XRga vb ga vss rppd w=1u l=154.5u
 XRgb vb gb vss rppd w=1u l=154.5u
-XMa outn ga sa vss sg13_hv_nmos w=100u l=0.45u ng=20
-XMb outp gb sb vss sg13_hv_nmos w=100u l=0.45u ng=20
-XRsa sa tail vss rppd w=4u l=2.706u
-XRsb sb tail vss rppd w=4u l=2.706u
-XRLa vdd outn vss rppd w=4u l=7.582u
-XRLb vdd outp vss rppd w=4u l=7.582u
+XMa outn ga sa vss sg13_hv_nmos w=160u l=0.45u ng=32
+XMb outp gb sb vss sg13_hv_nmos w=160u l=0.45u ng=32
+XRsa sa tail vss rppd w=4u l=3.666u
+XRsb sb tail vss rppd w=4u l=3.666u
+XRLa vdd outn vss rppd w=4u l=13.67u
+XRLb vdd outp vss rppd w=4u l=13.67u
 XPnp nt pb vdd vdd sg13_hv_pmos w=7.5u l=2u ng=3
 XPnc nt pc vdd vdd sg13_hv_pmos w=30u l=2u ng=12
 XMtd nt nt vss vss sg13_hv_nmos w=10u l=1u ng=2
-XMt tail nt vss vss sg13_hv_nmos w=385u l=1u ng=77
+XMt tail nt vss vss sg13_hv_nmos w=425u l=1u ng=85
 .ends lna

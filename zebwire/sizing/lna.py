@@ -149,6 +149,8 @@ def probe_deck(p):
         "pair_cgg": "@n.xdut.xma.nsg13_hv_nmos[cgg]", "pair_cgsol": "@n.xdut.xma.nsg13_hv_nmos[cgsol]",
         "pair_cgdol": "@n.xdut.xma.nsg13_hv_nmos[cgdol]", "pair_cdd": "@n.xdut.xma.nsg13_hv_nmos[cdd]",
         "pair_cjd": "@n.xdut.xma.nsg13_hv_nmos[cjd]", "tail_ids": "@n.xdut.xmt.nsg13_hv_nmos[ids]",
+        "start_ids": "@n.xdut.xs1.nsg13_hv_nmos[ids]", "ptat_ids": "@n.xdut.xm3.nsg13_hv_nmos[ids]",
+        "ctat_ids": "@n.xdut.xmc2.nsg13_hv_nmos[ids]",
     }
     for name, vector in values.items():
         lines += [f"let {name} = {vector}", f"print {name}"]
@@ -333,10 +335,19 @@ def table(p, folder, workers=4):
         f"omega_T/omega_0 {transit(hot['gm'], hot['cgs'], p.cex) / OMEGA0:.3g} there")
     for key in [("tt", 27), ("ff", -40), ("ss", 125)]:
         values = operating(probes[key], p)
+        row(f"M1 gm at {key[0]} {key[1]} C", None, values["gm"] * 1e3, "mS", "")
         row(f"omega_T/omega_0 and RF current share at {key[0]} {key[1]} C",
             transit(values["gm"], values["cgs"], p.cex) / OMEGA0,
             rf_current(values["gm"], values["cgs"], p.cex) / values["current"], "", "hand column: omega_T ratio, "
             "simulated column: RF current over bias, both from that corner's op values")
+
+    # REFERENCE AND START-UP
+    for key in [("tt", 27), ("ff", -40), ("ss", 125)]:
+        row(f"PTAT branch current, {key[0]} {key[1]} C", None, probes[key]["ptat_ids"] * 1e6, "uA", "XM3's drain")
+        row(f"CTAT branch current, {key[0]} {key[1]} C", None, probes[key]["ctat_ids"] * 1e6, "uA", "XMc2's drain")
+    for key in [("tt", 27), ("ff", -40), ("ss", 125), ("ff", 125)]:
+        row(f"start-up device current once running, {key[0]} {key[1]} C", None, probes[key]["start_ids"] * 1e12, "pA",
+            "XS1's drain current at the operating point")
 
     # CONVERTER
     greatest = probes[("ff", -40)]["gain_db"]

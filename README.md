@@ -48,4 +48,4 @@ The schematics of the test cells in schematic/ are SPICE typed by hand, with kit
 - `python3 -m zebwire.sizing.crossings` runs the op bench at the crossings outside the lock's corners.
 - benches/op.sp, benches/tempco.sp and benches/spiral_formulas.py are the LNA's sign-off benches so far, and `make startup` runs our own start-up bench (benches/startup.py) at the nine points.
 
-Design notes are in doc/, the LNA's in doc/lna_design.md.
+Design notes are in doc/, the LNA's in the LNA design notes.

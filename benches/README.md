@@ -61,15 +61,15 @@ tests/test_mirror_pair_benches.py holds both decks to a second method:
 
 The bench holds the LNA at vdd from `{vdd}` with vss at 0, iref_test at 0 V through Vtest, which measures its current, and 1 pF (`{cload}`) from each output to ground. rfin has no source and sits at the replica's bias through Rb. One op prints `idd_ma`, the current drawn from vdd by the whole block, and `iref_ua`, the current out of iref_test.
 
-`signoff run signoff/lna.toml` on the schematic (build/signoff/lna/spec/op), idd_ma / iref_ua:
+`signoff run signoff/lna.toml` on the schematic at the chosen design point (2026-12-24, build/signoff/lna/spec/op), idd_ma / iref_ua:
 
 | corner | -40 °C | 27 °C | 125 °C |
 |---|---|---|---|
-| tt, typ | 4.917 / 18.573 | 4.788 / 18.482 | 4.718 / 18.579 |
-| ss, wcs | 4.624 / 17.481 | 4.487 / 17.331 | 4.387 / 17.286 |
-| ff, bcs | 5.272 / 19.905 | 5.154 / 19.897 | 5.127 / 20.190 |
+| tt, typ | 5.347 / 18.573 | 5.232 / 18.482 | 5.189 / 18.579 |
+| ss, wcs | 5.022 / 17.481 | 4.896 / 17.331 | 4.813 / 17.286 |
+| ff, bcs | 5.739 / 19.905 | 5.640 / 19.897 | 5.659 / 20.190 |
 
-The supply row's 6 mA leaves 0.73 mA at ff -40 °C.
+The supply row's 6 mA leaves 0.26 mA at ff -40 °C.
 
 ## tempco.sp
 
@@ -83,22 +83,22 @@ Our own bench, run by `make startup` and not by signoff. vdd is a pwl ramp from 
 
 benches/startup.py writes signoff's header (the kit's corner libraries, `.temp`, `.param vdd` and the corner's parameters from signoff/lna.limits.toml, models/inductor2.spice, then the schematic) and runs tt with typ, ss with wcs and ff with bcs passives, each at -40, 27 and 125 °C, in build/startup/, one ngspice thread each and at most nine at a time. It prints a line per point and ramp, checks that each printed worst is the worst of its printed ratios, and exits 1 when a current departs more than 5 % (DR19), or when a run fails, times out, prints an ngspice error or lacks a figure. It takes another schematic as its argument.
 
-The runner drops `rfmode=1` from a copy of the schematic, so M1, M2 and the replica run on the kit's quasi-static PSP model. With rfmode=1 they take the NQS model (pspnqs103va, swnqs 5), and ramps stopped with a timestep too small at one to four of the nine points, on the clean schematic or on a fault, under every setting tried: the trapezoidal rule, Gear, Gear with reltol 1e-4, backward Euler, a cshunt of 1 fF, and a 50 ohm port with DC block and Lg on rfin. The failing points moved from one setting to the next. One point took 119 s with the NQS model and 18 s without it. Both models give the same op, idd_ma 4.7877647633 at tt 27 °C.
+The runner drops `rfmode=1` from a copy of the schematic, so M1, M2 and the replica run on the kit's quasi-static PSP model. With rfmode=1 they take the NQS model (pspnqs103va, swnqs 5), and ramps stopped with a timestep too small at one to four of the nine points, on the clean schematic or on a fault, under every setting tried: the trapezoidal rule, Gear, Gear with reltol 1e-4, backward Euler, a cshunt of 1 fF, and a 50 ohm port with DC block and Lg on rfin. The failing points moved from one setting to the next. One point took 119 s with the NQS model and 18 s without it. Both give the same op: idd_ma 5.2315984433 with rfmode=1 and 5.2315984432 without at tt 27 °C, on the chosen design point (2026-12-24).
 
-`make startup` on the schematic, worst departure of the three currents:
+`make startup` on the schematic at the chosen design point (2026-12-24), worst departure of the three currents:
 
 | corner | ramp | -40 °C | 27 °C | 125 °C |
 |---|---|---|---|---|
-| tt | 1 us | 1.2e-5 % | 2.6e-5 % | 1.9e-5 % |
-| tt | 1 ms | 1.8e-4 % | 2.3e-4 % | 3.0e-5 % |
-| ss | 1 us | 2.4e-4 % | 4.1e-5 % | 2.3e-5 % |
-| ss | 1 ms | 2.1e-4 % | 1.1e-4 % | 3.1e-5 % |
-| ff | 1 us | 2.6e-6 % | 2.0e-5 % | 1.5e-5 % |
-| ff | 1 ms | 1.3e-4 % | 7.5e-5 % | 2.9e-5 % |
+| tt | 1 us | 3.8e-05 % | 2.1e-05 % | 1.9e-05 % |
+| tt | 1 ms | 0.00042 % | 0.00015 % | 3e-05 % |
+| ss | 1 us | 0.00012 % | 3.5e-05 % | 6.6e-05 % |
+| ss | 1 ms | 6.9e-05 % | 0.00025 % | 3.1e-05 % |
+| ff | 1 us | 2.3e-05 % | 1.9e-05 % | 1.6e-05 % |
+| ff | 1 ms | 7.7e-05 % | 3.4e-05 % | 2.9e-05 % |
 
-It took 57 s with eight workers beside the sizing search.
+It took about 30 s with eight workers.
 
-Two planted faults in signoff/lna.toml rebuild the schematic from a patched generator:
+Two planted faults in signoff/lna.toml rebuild the schematic from a patched generator. Both failed `make startup` in the sign-off run of 2026-12-24 at the chosen design point. The figures below were measured on an earlier design point, with the same reference:
 
 - tests/faults/lna_startup_removed.patch removes XS1. The PTAT loop stays at zero, under 0.2 % of its op current, in 15 of the 18 ramps. Only the 1 ms ramp at 125 °C starts it, at tt, ss and ff.
 - tests/faults/lna_ctat_self_biased.patch puts XPc1's gate on pc, so the CTAT branch biases itself and has a zero state of its own (DR19). The op still finds it running: at tt -40 °C iref_ua is 18.32 against 18.57 without the fault, so op and tempco pass. The 1 us ramp at tt -40 °C and both ramps at ss -40 °C leave the CTAT current at 0.026 %, 0.008 % and 0.005 % of its op value and the sum at 22.6 to 24.2 %. Every other point starts the branch, and the fault is caught by those three ramps alone.
