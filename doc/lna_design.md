@@ -102,13 +102,13 @@ Once the loop runs, XS1 draws under 1e-3 pA at tt 27 C, ff -40 C, ss 125 C and f
 
 The noise terms are shown at ss and 125 C, the worst of the three hot corners; the table prints tt and ff at 125 C as well. The simulated terms group ngspice's noise summary at 897.5 MHz by device, each as F-1 against 4 k T0 Rs.
 
-Most divergences are of two kinds. The kit's RF model has large overlap capacitances and a gate-bulk capacitance that the 2/3 W L Cox estimate leaves out, and its gm at these currents is well under the square law's, so the hand omega_T and the hand match (Ls, Lg, v(rfin)/v(rfport)) are 12 to 40 % off. The hand noise budget takes the textbook channel noise alone for M1 and M2, while the kit's model adds gate, bulk and well resistance noise, so the simulated M1 term is about four times the hand one (the plan's probes found the same). The hand first-stage gain also reads 9 dB high, because the stage's real transconductance is lower than omega_T/(2 omega_0 Rs), so the converter's term, referred through that gain, is about nine times the hand one.
+Most divergences are of two kinds. The kit's model gives M1 a Cgs (cgs and cgsol) 41 % under 2/3 W L Cox and a gm 25 % under the square law's, so the hand omega_T and the hand match (Ls, Lg, v(rfin)/v(rfport)) are 12 to 40 % off. The hand noise budget takes the textbook channel noise alone for M1 and M2, while the kit's model adds gate, bulk and well resistance noise, so the simulated M1 term is about four times the hand one (the plan's probes found the same). The hand first-stage gain also reads 9 dB high (39.1 against 29.8 dB), and the converter's term, referred through that gain, is about nine times the hand one.
 
-The Cex window is empty at the chosen point, as DR15 found for the plan's first current. The RF-current bound at ff and -40 C needs at least 0.91 pF and the omega_T bound at ss and 125 C allows at most 0.62 pF. The search put Cex at 0.82 pF, between the two, and the p1db figure at ff and -40 C stands in for the RF-current bound, as the plan allows. With M1's whole RF current at 0.88 of its bias there, the stage itself adds little compression (the search's figure is 1.07 dB for the whole block).
+The Cex window is empty at the chosen point, as DR15 found for the plan's first current. The RF-current bound at ff and -40 C needs at least 0.91 pF and the omega_T bound at ss and 125 C allows at most 0.62 pF. The search put Cex at 0.82 pF, between the two, and the compression at -20 dBm at ff and -40 C stands in for the RF-current bound, as the plan allows. There M1's RF current at -20 dBm reaches 0.88 of its bias, and the whole block compresses by 1.07 dB in the search.
 
 DR17: at the chosen point, M1 and M2 written as one instance each read 4.70 to 4.75 dB of NF over the band at 125 C, against 3.51 to 3.72 dB finger by finger.
 
-DR8: with M1 at half width (the replica unchanged), S11 rises to -7.0 to -8.1 dB against -17.4 dB at worst for the clean design, so the s11 entry of the planted fault will catch it. Ripple stays at 0.94 to 1.14 dB, against 0.49 dB clean, so the ripple entry catches it at tt and ss only. NF moves from 3.72 to 5.00 dB at ss and 125 C, but the clean design already misses the nf row, so no nf catch is possible yet.
+DR8: with M1 at half width (the replica unchanged), S11 rises to -7.0 to -8.1 dB against -17.4 dB at worst for the clean design, so the s11 entry of the planted fault will catch it. Ripple stays at 0.94 to 1.14 dB, against 0.49 dB clean, so the ripple entry catches it at tt 27 C and ss 125 C and not at ff -40 C. NF moves from 3.72 to 5.00 dB at ss and 125 C, but the clean design already misses the nf row, so no nf catch is possible yet.
 
 ## Sizing search
 
@@ -157,7 +157,7 @@ The search holds the worst supply current at 5.8 mA, the compression at -20 dBm 
 
 The front has 33 points; the 17 not shown have hot NF of 4.11 dB or more. The chosen point, 48, is not on this front (point 51 has less compression and supply current at the same NF), because the choice also weighs the gain at ss and 125 C, which the front leaves out.
 
-The gain moves by 4.0 to 7.4 dB from ss at 125 C to ff at -40 C over the 56 points, 5.9 dB on average, against the 4 dB between the plan's 18.5 and 22.5 dB. The bias currents are nearly flat over temperature, so M1's gm falls with mobility, by 42 % from ff at -40 C to ss at 125 C at the chosen point (23.7 to 13.7 mS in the sizing table), and the tank's resistance falls with the spiral's temperature coefficient. The three points with hot NF under 3.5 dB have 18.3 to 18.9 dB at ss and 125 C and 23.6 to 24.1 dB at ff and -40 C, where they compress by 1.55 to 1.69 dB at -20 dBm. The points that hold compression lose gain and NF when hot.
+The gain moves by 4.0 to 7.4 dB from ss at 125 C to ff at -40 C over the 56 points, 5.9 dB on average, against the 4 dB between the plan's 18.5 and 22.5 dB. The bias currents are nearly flat over temperature, so M1's gm falls with mobility, by 42 % from ff at -40 C to ss at 125 C at the chosen point (23.7 to 13.7 mS in the sizing table), and the tank's resistance falls with the spiral's temperature coefficient. The three points with hot NF under 3.5 dB have 18.3 to 18.9 dB at ss and 125 C and 23.6 to 24.1 dB at ff and -40 C, where they compress by 1.55 to 1.69 dB at -20 dBm. The points that hold the compression have less gain at ss and 125 C and more hot NF.
 
 **Chosen point.** `python3 -m zebwire.sizing.lna choose` took point 48, the least miss, and wrote schematic/lna.point.json and schematic/lna.spice. Its search figures are 3.72 dB of hot NF, 1.07 dB of compression at -20 dBm at ff and -40 C, 17.69 dB of gain at ss and 125 C (23.07 dB at ff and -40 C), S11 at most -17.4 dB, ripple at most 0.49 dB and 5.74 mA of supply current at worst. It has M1 and M2 of 48 fingers of 5 um, M1 at 2.68 mA (a single replica finger fed by three legs), Cex 0.82 pF, Ls of 4.46 nH (3 turns, d 218.1 um), Ld of 64.9 nH (9 turns of w 5 um, d 367.2 um, 491 um across), a 2.86 kOhm shunt (loaded Q 3.79), pairs of 32 fingers with 255 Ohm of degeneration and 905 Ohm loads, a 2.36 mA tail, and 20.9 nH of off-chip Lg.
 
@@ -175,7 +175,7 @@ An earlier run of the search, before the loaded-Q cut was added, chose a point w
 | ss, wcs | 5.022 | 4.896 | 4.813 |
 | ff, bcs | 5.739 | 5.640 | 5.659 |
 
-The worst is 5.74 mA at ff and -40 C, under the 5.8 mA of the plan's budget and the 6 mA row. Over 40 mismatch samples at tt (supply_current_mc) the supply current runs from 5.05 to 5.46 mA. At tt and 27 C, M1 takes 2.68 mA and the tail 2.33 mA (sizing table), which leaves about 0.22 mA for the reference, its outputs, the replica and the divider.
+The worst is 5.74 mA at ff and -40 C, under the 5.8 mA of the plan's budget and the 6 mA row. Over 40 mismatch samples at tt (supply_current_mc) the supply current runs from 5.05 to 5.46 mA. At tt and 27 C, M1 takes 2.68 mA and the tail 2.27 mA (the sizing table's op run at tt 27 C), which leaves 0.28 mA for the reference, its outputs, the replica and the divider.
 
 ## Crossings
 
