@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from zebwire.sizing import lna, netlist, point, search, spice
+from zebwire.sizing import crossings, lna, netlist, point, search, spice
 from zebwire.sizing.netlist import Point
 
 CASES = ROOT / "tests" / "cases"
@@ -332,3 +332,38 @@ def test_probe_and_noise_runs_of_the_table(tmp_path):
     assert noise["terms"]["M1"] > 0 and noise["terms"]["converter"] > 0 and noise["terms"]["Lg"] > 0
     # Lg's loss is a resistor at 27 C in series with the source, so its F-1 is R/Rs times T/T0
     assert noise["terms"]["Lg"] == pytest.approx(W0 * chosen.lg / 30 / 50 * 300.15 / 290, rel=0.02)
+
+
+# CROSSINGS
+def crossing(idd, process="ss", temp=27):
+    return (process, "bcs", temp, 3.3), {"idd_ma": idd, "iref_ua": 20.0}
+
+
+@pytest.mark.parametrize("idd, status", [(5.8, 0), (5.81, 1)])
+def test_crossings_budget_just_met_and_just_missed(idd, status):
+    lines, found = crossings.judge([crossing(5.0, "ff"), crossing(idd)])
+    assert found == status
+    assert lines[-1].endswith(f"{status} of 2 over 5.8 mA")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_crossings_name_the_greatest_current(order):
+    results = [crossing(5.1, "ff", -40), crossing(5.3, "ss", 125)]
+    lines, _ = crossings.judge(results if order == 0 else results[::-1])
+    assert "greatest supply current 5.3000 mA at ss with bcs passives, 125 C" in lines[-1]
+
+
+def test_crossings_fail_without_runs_or_on_a_missing_schematic(tmp_path):
+    assert crossings.judge([])[1] == 1
+    assert crossings.main([str(tmp_path / "missing.spice")]) == 1
+
+
+# NGSPICE RUNS
+@pytest.mark.parametrize("body, message", [
+    ("R1 a 0 1k\nV1 a 0 1\n.control\nop\nlet x = v(a)\nprint x\n.endc\n", "no finite figure y"),
+    ("R1 a 0 1k\nV1 a 0 1\n.control\nop\nlet y = v(nowhere)\nprint y\n.endc\n", "ngspice failed"),
+    ("R1 a 0 1k\nV1 a 0 1\n.control\nop\nlet y = sqrt(-1 * v(a)) * 0 + 1 / 0\nprint y\n.endc\n", "y"),
+])
+def test_a_run_without_its_figure_or_with_an_error_fails(tmp_path, body, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.run(tmp_path / "run", "garbled", body, figures=("y",))

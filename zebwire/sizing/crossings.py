@@ -40,23 +40,33 @@ def run(schematic=SCHEMATIC, folder="build/sizing/crossings", workers=4):
         return list(pool.map(one, CROSSINGS))
 
 
+def judge(results):
+    """Lines to print for each crossing and the worst, and the exit status: 1 when any is over the budget."""
+    if not results:
+        return ["crossings: fail, no crossing was run"], 1
+    lines = []
+    over = 0
+    for (process, passives, temp, vdd), printed in results:
+        mark = "" if printed["idd_ma"] <= SUPPLY_MOST else f", over {SUPPLY_MOST:g} mA"
+        over += bool(mark)
+        lines.append(f"crossings: {process} with {passives} passives, {temp} C, {vdd:g} V: "
+                     f"idd {printed['idd_ma']:.4f} mA, iref_test {printed['iref_ua']:.3f} uA{mark}")
+    worst = max(results, key=lambda item: item[1]["idd_ma"])
+    lines.append(f"crossings: greatest supply current {worst[1]['idd_ma']:.4f} mA at {worst[0][0]} with {worst[0][1]} "
+                 f"passives, {worst[0][2]} C, {worst[0][3]:g} V; {over} of {len(results)} over {SUPPLY_MOST:g} mA")
+    return lines, 1 if over else 0
+
+
 def main(arguments):
     schematic = arguments[0] if arguments else SCHEMATIC
     try:
         results = run(schematic)
     except (spice.SpiceError, OSError) as error:
-        print(f"crossings: {error}", file=sys.stderr)
+        print(f"crossings: fail, {error}", file=sys.stderr)
         return 1
-    over = 0
-    for (process, passives, temp, vdd), printed in results:
-        mark = "" if printed["idd_ma"] <= SUPPLY_MOST else f", over {SUPPLY_MOST:g} mA"
-        over += bool(mark)
-        print(f"crossings: {process} with {passives} passives, {temp} C, {vdd:g} V: "
-              f"idd {printed['idd_ma']:.4f} mA, iref_test {printed['iref_ua']:.3f} uA{mark}")
-    worst = max(results, key=lambda item: item[1]["idd_ma"])
-    print(f"crossings: greatest supply current {worst[1]['idd_ma']:.4f} mA at {worst[0][0]} with {worst[0][1]} "
-          f"passives, {worst[0][2]} C, {worst[0][3]:g} V; {over} of {len(results)} over {SUPPLY_MOST:g} mA")
-    return 1 if over else 0
+    lines, status = judge(results)
+    print("\n".join(lines))
+    return status
 
 
 if __name__ == "__main__":
