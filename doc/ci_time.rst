@@ -52,7 +52,9 @@ on the chosen schematic or on a resistor in place of the LNA), the model reader'
 LNA benches' (66). The sizing table's runs for the design notes used four cores during the
 first minutes of this run, while the layouts were drawn and the unit tests ran. The primitives'
 sign-off took 75 s against 34 s at dff0bce with no change to the primitives, and we have not
-found out why.
+found out why. A second run at commit 545cb14, with the shared folder beside the clone as in
+CI, passed signoff's lock check in both configurations. Its make steps took 361 s, the unit
+tests 135 s (853 passed), the primitives' sign-off 83 s and the LNA's 79 s.
 
 The three new cells (mirror_n, mirror_p and diffpair) took 10 s of sign-off on their own, in a
 scratch copy of the project whose signoff/primitives.toml listed only them, their centroid fault
