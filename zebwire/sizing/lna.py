@@ -133,30 +133,26 @@ def nf_terms(p, hot):
 
 
 # SIMULATED COUNTERPARTS
+# op values read from one finger of each device, as name prefix: (instance, parameters)
+PROBED = {
+    "m1": ("xm1_1", "ids gm cgs cgsol cgg cgdol cdd cjd"),
+    "m2": ("xm2_1", "gm cgs cgsol cjs cdd cjd cgdol"),
+    "pair": ("xma", "ids gm cgg cgsol cgdol cdd cjd"),
+    "tail": ("xmt", "ids"),
+    "start": ("xs1", "ids"),
+    "ptat": ("xm3", "ids"),
+    "ctat": ("xmc2", "ids"),
+}
+
+
 def probe_deck(p):
-    """op values of one finger of M1, M2 and the pair, and the tank's own figures, in one run."""
+    """op values of M1, M2, the pair and the reference, and the tank's own figures, in one run."""
     lines = [netlist.schematic(p), search.source(p), "Vs src 0 dc 0 ac 1", ".control", "op"]
-    values = {
-        "m1_ids": "@n.xdut.xm1_1.nsg13_hv_nmos[ids]", "m1_gm": "@n.xdut.xm1_1.nsg13_hv_nmos[gm]",
-        "m1_cgs": "@n.xdut.xm1_1.nsg13_hv_nmos[cgs]", "m1_cgsol": "@n.xdut.xm1_1.nsg13_hv_nmos[cgsol]",
-        "m1_cgg": "@n.xdut.xm1_1.nsg13_hv_nmos[cgg]", "m1_cgdol": "@n.xdut.xm1_1.nsg13_hv_nmos[cgdol]",
-        "m2_gm": "@n.xdut.xm2_1.nsg13_hv_nmos[gm]", "m2_cgs": "@n.xdut.xm2_1.nsg13_hv_nmos[cgs]",
-        "m2_cgsol": "@n.xdut.xm2_1.nsg13_hv_nmos[cgsol]", "m2_cjs": "@n.xdut.xm2_1.nsg13_hv_nmos[cjs]",
-        "m2_cdd": "@n.xdut.xm2_1.nsg13_hv_nmos[cdd]", "m2_cjd": "@n.xdut.xm2_1.nsg13_hv_nmos[cjd]",
-        "m2_cgdol": "@n.xdut.xm2_1.nsg13_hv_nmos[cgdol]",
-        "m1_cdd": "@n.xdut.xm1_1.nsg13_hv_nmos[cdd]", "m1_cjd": "@n.xdut.xm1_1.nsg13_hv_nmos[cjd]",
-        "pair_gm": "@n.xdut.xma.nsg13_hv_nmos[gm]", "pair_ids": "@n.xdut.xma.nsg13_hv_nmos[ids]",
-        "pair_cgg": "@n.xdut.xma.nsg13_hv_nmos[cgg]", "pair_cgsol": "@n.xdut.xma.nsg13_hv_nmos[cgsol]",
-        "pair_cgdol": "@n.xdut.xma.nsg13_hv_nmos[cgdol]", "pair_cdd": "@n.xdut.xma.nsg13_hv_nmos[cdd]",
-        "pair_cjd": "@n.xdut.xma.nsg13_hv_nmos[cjd]", "tail_ids": "@n.xdut.xmt.nsg13_hv_nmos[ids]",
-        "start_ids": "@n.xdut.xs1.nsg13_hv_nmos[ids]", "ptat_ids": "@n.xdut.xm3.nsg13_hv_nmos[ids]",
-        "ctat_ids": "@n.xdut.xmc2.nsg13_hv_nmos[ids]",
-    }
-    for name, vector in values.items():
-        lines += [f"let {name} = {vector}", f"print {name}"]
-    lines += ["let idd_ma = -1000 * i(vdd)", "print idd_ma", search.SWEEP.replace("print f_tank\nprint f_match\n", "")]
-    lines = lines[:-1]
-    lines += [f"ac lin 141 600e6 1300e6", "let tank_mag = mag(v(xdut.tank))",
+    for prefix, (instance, names) in PROBED.items():
+        for name in names.split():
+            lines += [f"let {prefix}_{name} = @n.xdut.{instance}.nsg13_hv_nmos[{name}]", f"print {prefix}_{name}"]
+    lines += ["let idd_ma = -1000 * i(vdd)", "print idd_ma",
+              "ac lin 141 600e6 1300e6", "let tank_mag = mag(v(xdut.tank))",
               "let s11_mag = mag(2 * v(rfport) / v(src) - 1)", search.SWEEP,
               f"ac lin 1 {search.F0} {search.F0}",
               "let stage_gain = mag(v(xdut.tank) / v(rfport))", "print stage_gain",
