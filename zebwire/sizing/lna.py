@@ -151,9 +151,7 @@ def probe_deck(p):
     for prefix, (instance, names) in PROBED.items():
         for name in names.split():
             lines += [f"let {prefix}_{name} = @n.xdut.{instance}.nsg13_hv_nmos[{name}]", f"print {prefix}_{name}"]
-    lines += ["let idd_ma = -1000 * i(vdd)", "print idd_ma",
-              "ac lin 141 600e6 1300e6", "let tank_mag = mag(v(xdut.tank))",
-              "let s11_mag = mag(2 * v(rfport) / v(src) - 1)", search.SWEEP,
+    lines += ["let idd_ma = -1000 * i(vdd)", "print idd_ma", search.sweep(),
               f"ac lin 1 {search.F0} {search.F0}",
               "let stage_gain = mag(v(xdut.tank) / v(rfport))", "print stage_gain",
               "let coupling = mag(v(xdut.ga) / v(xdut.tank))", "print coupling",

@@ -85,12 +85,17 @@ def tune_deck(point, low=600e6, high=1300e6, points=141, dut=None):
     """Wide sweep for the tank's peak and the input's best match."""
     return (dut or netlist.schematic(point)) + source(point) + f"""Vs src 0 dc 0 ac 1
 .control
-ac lin {points} {low} {high}
-let tank_mag = mag(v(xdut.tank))
-let s11_mag = mag(2 * v(rfport) / v(src) - 1)
-{SWEEP}
+{sweep(low, high, points)}
 .endc
 """
+
+
+def sweep(low=600e6, high=1300e6, points=141):
+    """Control lines that print f_tank, the tank's peak, and f_match, the frequency of the least S11."""
+    return f"""ac lin {points} {low} {high}
+let tank_mag = mag(v(xdut.tank))
+let s11_mag = mag(2 * v(rfport) / v(src) - 1)
+{SWEEP}"""
 
 
 def rf_deck(point, dut=None):
