@@ -11,7 +11,7 @@ MODELS := build/models/inductor2.spice
 SCHEMATICS := build/schematic/lna.spice
 CONFIGS := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all check test guardring centroid startup signoff pending clean
+.PHONY: all check test guardring centroid startup stability signoff pending clean
 
 all: $(LAYOUTS) $(MODELS) $(SCHEMATICS)
 
@@ -32,7 +32,7 @@ build/schematic/lna.spice: schematic/lna.point.json $(wildcard zebwire/sizing/*.
 # Each step runs even when an earlier one fails, so the pending list is always printed.
 check: all
 	@status=0; \
-	for step in test guardring centroid startup signoff; do $(MAKE) --no-print-directory $$step || status=1; done; \
+	for step in test guardring centroid startup stability signoff; do $(MAKE) --no-print-directory $$step || status=1; done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
@@ -47,6 +47,9 @@ centroid: $(ARRAYS:%=build/gds/%.gds)
 
 startup:
 	$(PYTHON) benches/startup.py
+
+stability:
+	$(PYTHON) benches/stability.py
 
 signoff: $(LAYOUTS) $(MODELS) $(SCHEMATICS)
 	@status=0; for config in $(CONFIGS); do \

@@ -2,9 +2,7 @@ import argparse
 import math
 import os
 import re
-import shutil
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,43 +10,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from zebwire.sizing import spice  # noqa: E402
+from zebwire.sizing import bench  # noqa: E402
+from zebwire.sizing.bench import LIMITS, TEMPS, deck, points, printed_figures  # noqa: E402,F401
 
 DECK = ROOT / "benches" / "startup.sp"
-LIMITS = ROOT / "signoff" / "lna.limits.toml"
 INDUCTOR_MODEL = ROOT / "models" / "inductor2.spice"
 OUT = ROOT / "build" / "startup"
 
-CORNERS = ("tt", "ss", "ff")
-TEMPS = (-40, 27, 125)
 RAMPS = ("1us", "1ms")
 CURRENTS = ("ptat", "ctat", "sum")
 LIMIT_PCT = 5.0
 AGREEMENT_PCT = 1e-4        # printed worst against the one taken from the printed ratios
 TIMEOUT = 1800              # s for one point, both ramps
 
-PRINTED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 RF_MODE = re.compile(r"[ \t]+rfmode[ \t]*=[ \t]*1(?![\w.])", re.I)
 OVER = f"startup: fail, a current is more than {LIMIT_PCT:g} % off its operating point"
-
-
-@dataclass
-class Point:
-    corner: str
-    process: str
-    temp: int
-    vdd: float
-    res: str
-    cap: str
-    params: dict
-
-    @property
-    def name(self):
-        return f"{self.corner} {self.temp} C"
-
-    @property
-    def folder(self):
-        return f"{self.corner}_{self.temp}C"
 
 
 @dataclass
@@ -60,20 +36,6 @@ class Verdict:
 
 
 # FIGURES
-def printed_figures(log):
-    """Every 'name = value' line of a log, as lists of values under lower-case names."""
-    printed = {}
-    for line in log.splitlines():
-        match = PRINTED.match(line)
-        if match:
-            try:
-                value = float(match[2])
-            except ValueError:
-                value = math.nan
-            printed.setdefault(match[1].lower(), []).append(value)
-    return printed
-
-
 def figure_names():
     return [name for ramp in RAMPS
             for name in (f"startup_{ramp}_pct", *(f"{current}_{ramp}_ratio" for current in CURRENTS))]
@@ -114,32 +76,16 @@ def judge(printed, limit=LIMIT_PCT):
 
 
 # RUNS
-def points(limits=LIMITS):
-    corners = tomllib.loads(Path(limits).read_text()).get("corner", [])
-    return [Point(corner["name"], corner["process"], temp, corner["vdd"], corner.get("res", "typ"),
-                  corner.get("cap", "typ"), corner.get("params", {}))
-            for corner in corners for temp in TEMPS]
-
-
 def quasi_static(schematic):
     """The schematic's text with every rfmode=1 dropped, and how many were dropped."""
     return RF_MODE.subn("", schematic)
 
 
-def deck(point, schematic, text):
-    """The deck as signoff builds one: title, libraries, .temp and parameters, models, cells, body."""
-    title, *body = text.splitlines()
-    body = [line for line in body if line.strip().lower() != ".end"]
-    header = spice.header(point.process, point.temp, point.res, point.cap, point.vdd, params=point.params)
-    parameters = spice.parameters(point.vdd, point.params)
-    return "\n".join([title, header, f'.include "{schematic}"', *body, *parameters, ".end"]) + "\n"
-
-
 def run_ngspice(folder, text, timeout=TIMEOUT):
-    return spice.run_ngspice(folder, text, timeout)
+    return bench.run_ngspice(folder, text, timeout)
 
 
-errors = spice.errors
+errors = bench.errors
 
 
 def simulate(point, schematic, text, out):
@@ -177,15 +123,9 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     schematic = Path(options.schematic).resolve()
-    missing = [path for path in (schematic, DECK, LIMITS, INDUCTOR_MODEL) if not path.is_file()]
-    if missing:
-        print(f"startup: fail, no file {missing[0]}")
-        return 1
-    if shutil.which("ngspice") is None:
-        print("startup: fail, ngspice is not on PATH")
-        return 1
-    if not (spice.models_folder() / "models" / "cornerMOShv.lib").is_file():
-        print(f"startup: fail, no ngspice models under {spice.models_folder()}")
+    problem = bench.missing((schematic, DECK, LIMITS, INDUCTOR_MODEL))
+    if problem:
+        print(f"startup: fail, {problem}")
         return 1
 
     # Run the RF transistors on the kit's quasi-static PSP model: with rfmode=1 they take its NQS
@@ -201,9 +141,9 @@ def main(arguments=None):
     # NINE POINTS, ONE NGSPICE THREAD EACH
     text = DECK.read_text()
     chosen = points()
-    corners = sorted({point.corner for point in chosen})
-    if corners != sorted(CORNERS):
-        print(f"startup: fail, {LIMITS.name} has the corners {', '.join(corners) or 'none'}, not {', '.join(CORNERS)}")
+    problem = bench.wrong_corners(chosen)
+    if problem:
+        print(f"startup: fail, {problem}")
         return 1
     with ThreadPoolExecutor(max(1, options.jobs)) as pool:
         verdicts = list(pool.map(lambda point: simulate(point, netlist, text, out), chosen))

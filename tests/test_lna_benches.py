@@ -1,5 +1,6 @@
 import itertools
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -15,6 +16,7 @@ import startup  # noqa: E402
 SCHEMATIC = ROOT / "schematic" / "lna.spice"
 OP = ROOT / "benches" / "op.sp"
 TEMPCO = ROOT / "benches" / "tempco.sp"
+RF = ROOT / "benches" / "rf.sp"
 RUNNER = ROOT / "benches" / "startup.py"
 LIMIT = 5.0     # %, DR19's settling bar for each current
 
@@ -38,7 +40,8 @@ def run(folder, deck, point):
 def benches(tmp_path_factory):
     """op at -40, 27 and 125 C and tempco at 27 C, tt, two runs at a time."""
     folder = tmp_path_factory.mktemp("lna")
-    jobs = {temp: (OP, typical(temp)) for temp in startup.TEMPS} | {"tempco": (TEMPCO, typical(27))}
+    jobs = {temp: (OP, typical(temp)) for temp in startup.TEMPS} | {"tempco": (TEMPCO, typical(27)),
+                                                                    "rf": (RF, typical(27))}
     with ThreadPoolExecutor(2) as pool:
         runs = pool.map(lambda item: run(folder / str(item[0]), *item[1]), jobs.items())
         return dict(zip(jobs, runs))
@@ -59,6 +62,22 @@ def test_tempco_against_three_op_runs(benches):
     separate = 100 * (max(currents.values()) - min(currents.values())) / currents[27]
     assert set(benches["tempco"]) == {"bias_change_pct"}, benches["tempco"]
     assert benches["tempco"]["bias_change_pct"] == [pytest.approx(separate, rel=0.005)], currents
+
+
+# RF AT TT 27 C
+def test_rfin_swings_as_the_input_network_says(benches):
+    """DR4: at a perfect match the pin sees 50 ohm less the board's series impedance, over 50 ohm of rfport."""
+    p = typical(27).params
+    scale = {"n": 1e-9, "p": 1e-12}
+    parts = {name: float(value) * scale[unit] for name, value, unit in re.findall(r"\b(lg|cb)=([\d.]+)([np])\b",
+                                                                                 RF.read_text())}
+    lg, cb = parts["lg"], parts["cb"]
+    omega = math.pi * (p["f_lo"] + p["f_hi"])
+    board = 1 / (omega * cb * p["q_cb"]) + omega * lg / p["q_lg"] + 1j * (omega * lg - 1 / (omega * cb))
+    hand = abs(p["rs"] - board) / p["rs"]
+    printed = benches["rf"]
+    assert printed["s11_max_db"][0] < -15, printed
+    assert printed["vin_ratio"] == [pytest.approx(hand, rel=0.05)], (hand, printed)
 
 
 # STARTUP JUDGE

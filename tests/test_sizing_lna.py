@@ -1,3 +1,4 @@
+import json
 import math
 import re
 from pathlib import Path
@@ -264,6 +265,65 @@ def test_a_search_is_the_same_for_the_same_seed():
 def test_the_search_refuses_bad_arguments(capsys):
     assert search.main(["x", "1", "1"]) == 2
     assert search.main([]) == 2
+    assert search.main(["0", "1", "1"]) == 2
+    assert search.main(["1", "1", "1", "build/x", "0"]) == 2
+
+
+# PTAT SHARES OF THE LEGS
+def test_a_leg_of_one_ptat_finger_is_the_reference_leg():
+    assert search.leg_current(1) == pytest.approx(search.LEG, rel=1e-12)
+    # five PTAT fingers carry 1.539 times the current of five CTAT fingers
+    assert search.leg_current(5) / search.leg_current(0) == pytest.approx(1.539, rel=1e-12)
+
+
+@pytest.mark.parametrize("m1_ptat, tail_ptat", [(1, 5), (5, 1), (3, 3), (4, 2)])
+def test_patterns_go_through_a_point_and_back(m1_ptat, tail_ptat):
+    values = {name: getattr(Point(), name) for name in search.RANGES if hasattr(Point(), name)}
+    values |= {"m1_current": 2.6e-3, "tail_current": 2.2e-3, "m1_ptat": m1_ptat, "tail_ptat": tail_ptat}
+    point = search.legs(Point(), values)
+    legs = (point.replica_ptat + point.replica_ctat) // search.LEG_FINGERS
+    assert (point.replica_ptat, point.replica_ctat) == (m1_ptat * legs, (5 - m1_ptat) * legs)
+    assert (point.tail_ptat, point.tail_ctat) == (tail_ptat * 3, (5 - tail_ptat) * 3)
+    back = search.drawn(point)
+    assert (back["m1_ptat"], back["tail_ptat"]) == (m1_ptat, tail_ptat)
+    assert back["m1_current"] == pytest.approx(2.6e-3, rel=0.15)   # whole legs over one to four replica fingers
+    assert back["tail_current"] == pytest.approx(2.2e-3, rel=0.03)
+    assert search.legs(Point(), back) == point
+
+
+@pytest.mark.parametrize("ptat, ctat", [(3, 11), (0, 0), (2, 13), (7, 3)])
+def test_finger_counts_that_are_no_whole_legs_are_refused(ptat, ctat):
+    with pytest.raises(ValueError, match="five-finger legs"):
+        search.pattern(ptat, ctat)
+
+
+def test_a_step_keeps_the_patterns_in_range():
+    import random
+    generator = random.Random(3)
+    point = search.legs(Point(), {name: getattr(Point(), name) for name in search.RANGES if hasattr(Point(), name)}
+                        | {"m1_current": 2.6e-3, "tail_current": 2.2e-3, "m1_ptat": 5, "tail_ptat": 1})
+    seen = set()
+    for _ in range(40):
+        stepped = search.step(generator, point, search.RANGES | search.PATTERNS)
+        drawn = search.drawn(stepped)
+        seen.add((drawn["m1_ptat"], drawn["tail_ptat"]))
+        assert 1 <= drawn["m1_ptat"] <= 5 and 1 <= drawn["tail_ptat"] <= 5
+    assert {m1 for m1, _ in seen} == {4, 5} and {tail for _, tail in seen} == {1, 2}
+
+
+def test_a_point_may_take_a_leg_from_one_mirror_only(tmp_path):
+    data = json.loads((ROOT / "schematic" / "lna.point.json").read_text())
+    data["point"] |= {"replica_ptat": 15, "replica_ctat": 0}
+    (tmp_path / "p.json").write_text(json.dumps(data))
+    assert point.read(tmp_path / "p.json")[0].replica_ctat == 0
+    data["point"] |= {"replica_ptat": 0}
+    (tmp_path / "p.json").write_text(json.dumps(data))
+    with pytest.raises(point.PointError, match="replica_ptat and replica_ctat are both zero"):
+        point.read(tmp_path / "p.json")
+    data["point"] |= {"replica_ptat": -1, "replica_ctat": 15}
+    (tmp_path / "p.json").write_text(json.dumps(data))
+    with pytest.raises(point.PointError, match="at least 0"):
+        point.read(tmp_path / "p.json")
 
 
 # BENCH FIGURES AGAINST HAND VALUES, on a resistor in place of the LNA
@@ -335,27 +395,56 @@ def test_probe_and_noise_runs_of_the_table(tmp_path):
 
 
 # CROSSINGS
-def crossing(idd, process="ss", temp=27):
-    return (process, "bcs", temp, 3.3), {"idd_ma": idd, "iref_ua": 20.0}
+CLEAN = {"idd_ma": 5.0, "iref_ua": 20.0, "gain_min_db": 20.0, "ripple_db": 0.5, "s11_max_db": -15.0, "nf_max_db": 3.0}
 
 
-@pytest.mark.parametrize("idd, status", [(5.8, 0), (5.81, 1)])
-def test_crossings_budget_just_met_and_just_missed(idd, status):
-    lines, found = crossings.judge([crossing(5.0, "ff"), crossing(idd)])
-    assert found == status
-    assert lines[-1].endswith(f"{status} of 2 over 5.8 mA")
+def crossing(process="ss", temp=27, **figures):
+    return (process, "bcs", temp, 3.3), CLEAN | figures
 
 
+def test_crossings_hold_the_specifications_rows():
+    held, params = crossings.bounds()
+    assert held == {"idd_ma": (-math.inf, 5.8), "gain_min_db": (18, math.inf), "ripple_db": (-math.inf, 1),
+                    "s11_max_db": (-math.inf, -10), "nf_max_db": (-math.inf, 3.5)}
+    assert (params["t0"], params["rs"]) == (290, 50)
+
+
+@pytest.mark.parametrize("figure, met, missed", [
+    ("idd_ma", 5.8, 5.81), ("gain_min_db", 18.0, 17.99), ("ripple_db", 1.0, 1.01),
+    ("s11_max_db", -10.0, -9.99), ("nf_max_db", 3.5, 3.51),
+])
+def test_crossings_each_bound_just_met_and_just_missed(figure, met, missed):
+    for value, status in ((met, 0), (missed, 1)):
+        lines, found = crossings.judge([crossing("ff"), crossing(**{figure: value})])
+        assert found == status, lines
+        assert lines[-1] == f"crossings: {status} of 2 crossings miss a row or the supply budget"
+
+
+@pytest.mark.parametrize("figure, low, high", [
+    ("idd_ma", 5.1, 5.3), ("gain_min_db", 18.5, 19.5), ("ripple_db", 0.3, 0.6), ("s11_max_db", -14.0, -12.0),
+    ("nf_max_db", 3.1, 3.3),
+])
 @pytest.mark.parametrize("order", [0, 1])
-def test_crossings_name_the_greatest_current(order):
-    results = [crossing(5.1, "ff", -40), crossing(5.3, "ss", 125)]
+def test_crossings_name_the_worst_of_each_figure(figure, low, high, order):
+    worst = low if figure == "gain_min_db" else high
+    results = [crossing("ff", -40, **{figure: low}), crossing("ss", 125, **{figure: high})]
     lines, _ = crossings.judge(results if order == 0 else results[::-1])
-    assert "greatest supply current 5.3000 mA at ss with bcs passives, 125 C" in lines[-1]
+    place = "ss with bcs passives, 125 C" if worst == high else "ff with bcs passives, -40 C"
+    assert any(line.startswith(f"crossings: worst {figure} {worst:.4f}") and place in line for line in lines), lines
 
 
-def test_crossings_fail_without_runs_or_on_a_missing_schematic(tmp_path):
+def test_crossings_fail_without_runs_a_figure_or_a_schematic(tmp_path):
     assert crossings.judge([])[1] == 1
+    with pytest.raises(ValueError, match="no figure nf_max_db"):
+        crossings.judge([crossing(nf_max_db=math.nan)])
     assert crossings.main([str(tmp_path / "missing.spice")]) == 1
+
+
+def test_crossings_refuse_limits_without_a_row(tmp_path):
+    limits = tmp_path / "lna.limits.toml"
+    limits.write_text((ROOT / "signoff" / "lna.limits.toml").read_text().replace('name = "nf"', 'name = "nf_gone"'))
+    with pytest.raises(ValueError, match="no row nf"):
+        crossings.bounds(limits)
 
 
 # NGSPICE RUNS

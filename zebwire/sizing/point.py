@@ -17,6 +17,10 @@ GENERATED = """\
 """
 
 
+# finger counts of a reference output, one of which may be zero
+SHARES = (("replica_ptat", "replica_ctat"), ("tail_ptat", "tail_ctat"))
+
+
 class PointError(ValueError):
     """A design point file that is missing, garbled or names a variable the LNA does not have."""
 
@@ -46,11 +50,15 @@ def read(path=CHOSEN):
             if not isinstance(value, bool):
                 raise PointError(f"{path}: {name} is {value!r}, not true or false")
         elif kind is int:
-            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-                raise PointError(f"{path}: {name} is {value!r}, not a whole number of at least 1")
+            least = 0 if any(name in pair for pair in SHARES) else 1
+            if isinstance(value, bool) or not isinstance(value, int) or value < least:
+                raise PointError(f"{path}: {name} is {value!r}, not a whole number of at least {least}")
         elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise PointError(f"{path}: {name} is {value!r}, not a number above zero")
         values[name] = kind(value)
+    for pair in SHARES:
+        if not any(values[name] for name in pair):
+            raise PointError(f"{path}: {' and '.join(pair)} are both zero")
     return Point(**values), data
 
 

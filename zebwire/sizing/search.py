@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import os
@@ -231,8 +232,16 @@ RANGES = {
     "tail_current": (1.4e-3, 2.8e-3, None),
     "load": (300.0, 1000.0, None),
 }
+# The plan's first two design changes: a partly PTAT current for M1 and for the tail. Each reference
+# output is built of five-finger legs, and a pattern is the number of PTAT fingers in each.
+PATTERNS = {
+    "m1_ptat": (1, 5, 1),
+    "tail_ptat": (1, 5, 1),
+}
 STRIDE = 0.15          # of its range, the most a local step moves a variable
-LEG = 18.5e-6          # A, one output leg of the reference at tt and 27 C
+LEG = 18.5e-6          # A, one output leg of the reference at tt and 27 C, one PTAT and four CTAT fingers
+LEG_FINGERS = 5
+PTAT_FINGER = 1.539    # current of a PTAT finger over a CTAT finger at tt and 27 C (20.27 and 13.17 uA branches)
 TAIL_LEGS = 3
 TAIL_DIODE = 2         # fingers of the tail mirror's diode
 
@@ -240,20 +249,28 @@ TAIL_DIODE = 2         # fingers of the tail mirror's diode
 SCALES = {"idd_worst_ma": 0.1, "gain_ss_hot_db": 0.5, "compression_db": 0.2, "s11_worst_db": 1.0}
 
 
-def replica_counts(current, fingers, most_legs=8, most_replica=4):
+def leg_current(ptat):
+    """Current of a five-finger leg with ptat fingers from the PTAT mirror, at tt and 27 C."""
+    return LEG * (ptat * PTAT_FINGER + LEG_FINGERS - ptat) / (PTAT_FINGER + LEG_FINGERS - 1)
+
+
+def replica_counts(current, fingers, most_legs=8, most_replica=4, leg=LEG):
     """(legs, replica fingers) whose mirror ratio gives M1 the current nearest to current."""
     options = [(legs, replica) for legs in range(1, most_legs + 1) for replica in range(1, most_replica + 1)]
-    return min(options, key=lambda option: (abs(option[0] * LEG * fingers / option[1] - current), option))
+    return min(options, key=lambda option: (abs(option[0] * leg * fingers / option[1] - current), option))
 
 
 def legs(point, values):
-    """A point from drawn values: currents become mirror ratios, legs one PTAT to four CTAT fingers."""
+    """A point from drawn values: currents become mirror ratios on legs of the drawn PTAT pattern."""
     values = dict(values)
-    legs_count, replica = replica_counts(values.pop("m1_current"), values["m1_fingers"])
-    values |= {"replica_ptat": legs_count, "replica_ctat": 4 * legs_count, "replica_fingers": replica}
+    ptat = values.pop("m1_ptat", 1)
+    count, replica = replica_counts(values.pop("m1_current"), values["m1_fingers"], leg=leg_current(ptat))
+    values |= {"replica_ptat": ptat * count, "replica_ctat": (LEG_FINGERS - ptat) * count,
+               "replica_fingers": replica}
+    ptat = values.pop("tail_ptat", 1)
     tail = values.pop("tail_current")
-    values |= {"tail_ptat": TAIL_LEGS, "tail_ctat": 4 * TAIL_LEGS,
-               "tail_fingers": max(2, round(tail / (TAIL_LEGS * LEG) * TAIL_DIODE))}
+    values |= {"tail_ptat": ptat * TAIL_LEGS, "tail_ctat": (LEG_FINGERS - ptat) * TAIL_LEGS,
+               "tail_fingers": max(2, round(tail / (TAIL_LEGS * leg_current(ptat)) * TAIL_DIODE))}
     values["m2_fingers"] = values["m1_fingers"]
     return point.changed(**values)
 
@@ -262,10 +279,10 @@ def grid(low, step, value):
     return round(low + step * round((value - low) / step), 9)
 
 
-def draw(generator, centre):
+def draw(generator, centre, ranges=RANGES):
     """One point: each variable uniform over its range, counts on their step."""
     values = {}
-    for name, (low, high, size) in RANGES.items():
+    for name, (low, high, size) in ranges.items():
         if size is None:
             values[name] = round(generator.uniform(low, high), 15)
         else:
@@ -274,18 +291,32 @@ def draw(generator, centre):
     return legs(centre, values)
 
 
+def pattern(ptat, ctat):
+    """PTAT fingers in each leg of an output with these finger counts."""
+    count, left = divmod(ptat + ctat, LEG_FINGERS)
+    if left or count == 0 or ptat % count:
+        raise ValueError(f"{ptat} PTAT and {ctat} CTAT fingers are no whole number of five-finger legs")
+    return ptat // count, count
+
+
 def drawn(point):
-    """The drawn variables of a point, as RANGES names them."""
+    """The drawn variables of a point, as RANGES and PATTERNS name them."""
     values = {name: getattr(point, name) for name in RANGES if hasattr(point, name)}
-    values["m1_current"] = point.replica_ptat * LEG * point.m1_fingers / point.replica_fingers
-    values["tail_current"] = point.tail_ptat * LEG * point.tail_fingers / TAIL_DIODE
+    ptat, count = pattern(point.replica_ptat, point.replica_ctat)
+    values["m1_ptat"] = ptat
+    values["m1_current"] = count * leg_current(ptat) * point.m1_fingers / point.replica_fingers
+    ptat, count = pattern(point.tail_ptat, point.tail_ctat)
+    if count != TAIL_LEGS:
+        raise ValueError(f"the tail has {count} legs, not {TAIL_LEGS}")
+    values["tail_ptat"] = ptat
+    values["tail_current"] = count * leg_current(ptat) * point.tail_fingers / TAIL_DIODE
     return values
 
 
-def step(generator, point):
+def step(generator, point, ranges=RANGES):
     """A point near another: each variable moved by at most STRIDE of its range, kept inside it."""
     values = drawn(point)
-    for name, (low, high, size) in RANGES.items():
+    for name, (low, high, size) in ranges.items():
         reach = STRIDE * (high - low)
         if size is None:
             values[name] = round(min(high, max(low, values[name] + generator.uniform(-reach, reach))), 15)
@@ -328,17 +359,17 @@ def run_batch(points, first, folder, workers, results):
             print(f"search: point {index}: " + (result.error or json.dumps(figures)), flush=True)
 
 
-def search(wide, local, seed, folder, workers):
-    """wide points drawn over RANGES, then local points stepped from the best so far, in rounds of workers."""
+def search(wide, local, seed, folder, workers, ranges=RANGES, centre=None):
+    """wide points drawn over ranges, then local points stepped from the best so far, in rounds of workers."""
     generator = random.Random(seed)
-    centre = Point()
+    centre = centre or Point()
     results = {}
-    run_batch([centre] + [draw(generator, centre) for _ in range(wide - 1)], 0, folder, workers, results)
+    run_batch([centre] + [draw(generator, centre, ranges) for _ in range(wide - 1)], 0, folder, workers, results)
     done = wide
     while done < wide + local:
         best = min(results.values(), key=score)
         count = min(workers, wide + local - done)
-        run_batch([step(generator, best.point) for _ in range(count)], done, folder, workers, results)
+        run_batch([step(generator, best.point, ranges) for _ in range(count)], done, folder, workers, results)
         done += count
     return [results[index] for index in sorted(results)]
 
@@ -353,13 +384,26 @@ def front(results):
 
 
 def main(arguments):
-    if len(arguments) not in (3, 4, 5) or not all(text.isdigit() for text in arguments[:3]):
-        print("usage: python3 -m zebwire.sizing.search WIDE LOCAL SEED [FOLDER [WORKERS]]", file=sys.stderr)
-        return 2
-    wide, local, seed = (int(text) for text in arguments[:3])
-    folder = Path(arguments[3] if len(arguments) > 3 else "build/sizing/search")
-    workers = int(arguments[4]) if len(arguments) > 4 else max(1, (os.cpu_count() or 2) - 1)
-    results = search(wide, local, seed, folder, workers)
+    parser = argparse.ArgumentParser(prog="python3 -m zebwire.sizing.search")
+    parser.add_argument("wide", type=int)
+    parser.add_argument("local", type=int)
+    parser.add_argument("seed", type=int)
+    parser.add_argument("folder", nargs="?", default="build/sizing/search")
+    parser.add_argument("workers", nargs="?", type=int, default=max(1, (os.cpu_count() or 2) - 1))
+    parser.add_argument("--start", help="a design point file whose point is the centre, instead of the default")
+    parser.add_argument("--ptat", action="store_true", help="also vary the PTAT share of M1's and the tail's legs")
+    try:
+        options = parser.parse_args(arguments)
+        if options.wide < 1 or options.local < 0 or options.workers < 1:
+            parser.error("WIDE and WORKERS must be at least 1, LOCAL at least 0")
+    except SystemExit as stop:
+        return stop.code
+
+    from zebwire.sizing import point as design
+    centre = design.read(options.start)[0] if options.start else None
+    ranges = RANGES | PATTERNS if options.ptat else RANGES
+    folder = Path(options.folder)
+    results = search(options.wide, options.local, options.seed, folder, options.workers, ranges, centre)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "results.json").write_text(json.dumps(
         [{"point": r.point.as_dict(), "figures": r.figures, "error": r.error} for r in results], indent=1))
