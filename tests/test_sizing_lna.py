@@ -267,6 +267,21 @@ def test_the_search_refuses_bad_arguments(capsys):
     assert search.main([]) == 2
     assert search.main(["0", "1", "1"]) == 2
     assert search.main(["1", "1", "1", "build/x", "0"]) == 2
+    assert search.main(["1", "1", "1", "build/x", "1", "--stride", "0"]) == 2
+    assert search.main(["1", "1", "1", "build/x", "1", "--stride", "1.01"]) == 2
+    assert search.main(["1", "0", "1", "build/x", "1", "--fingers"]) == 2
+
+
+def test_the_finger_study_keeps_width_and_current():
+    chosen, _ = point.read()
+    total = chosen.m1_fingers * chosen.finger_width
+    current = search.drawn(chosen)["m1_current"]
+    studied = search.finger_points(chosen)
+    assert [p.finger_width for p in studied] == list(search.FINGER_WIDTHS)
+    for p in studied:
+        assert abs(p.m1_fingers * p.finger_width - total) <= p.finger_width / 2
+        assert p.m2_fingers == p.m1_fingers
+        assert search.drawn(p)["m1_current"] == pytest.approx(current, rel=0.01)
 
 
 # PTAT SHARES OF THE LEGS

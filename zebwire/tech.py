@@ -30,8 +30,13 @@ class KitError(Exception):
     def __init__(self, path, message, line=None):
         self.path = Path(path)
         self.line = line
+        self.message = message
         where = f"{path}:{line}" if line is not None else f"{path}"
         super().__init__(f"{where}: {message}")
+
+    def __reduce__(self):
+        # a worker process of the sizing search sends its error back by pickling it
+        return type(self), (self.path, self.message, self.line)
 
 
 def pdk_root():

@@ -260,11 +260,12 @@ def replica_counts(current, fingers, most_legs=8, most_replica=4, leg=LEG):
     return min(options, key=lambda option: (abs(option[0] * leg * fingers / option[1] - current), option))
 
 
-def legs(point, values):
+def legs(point, values, most_legs=8, most_replica=4):
     """A point from drawn values: currents become mirror ratios on legs of the drawn PTAT pattern."""
     values = dict(values)
     ptat = values.pop("m1_ptat", 1)
-    count, replica = replica_counts(values.pop("m1_current"), values["m1_fingers"], leg=leg_current(ptat))
+    count, replica = replica_counts(values.pop("m1_current"), values["m1_fingers"], most_legs, most_replica,
+                                    leg_current(ptat))
     values |= {"replica_ptat": ptat * count, "replica_ctat": (LEG_FINGERS - ptat) * count,
                "replica_fingers": replica}
     ptat = values.pop("tail_ptat", 1)
@@ -313,11 +314,11 @@ def drawn(point):
     return values
 
 
-def step(generator, point, ranges=RANGES):
-    """A point near another: each variable moved by at most STRIDE of its range, kept inside it."""
+def step(generator, point, ranges=RANGES, stride=STRIDE):
+    """A point near another: each variable moved by at most stride of its range, kept inside it."""
     values = drawn(point)
     for name, (low, high, size) in ranges.items():
-        reach = STRIDE * (high - low)
+        reach = stride * (high - low)
         if size is None:
             values[name] = round(min(high, max(low, values[name] + generator.uniform(-reach, reach))), 15)
         else:
@@ -359,7 +360,7 @@ def run_batch(points, first, folder, workers, results):
             print(f"search: point {index}: " + (result.error or json.dumps(figures)), flush=True)
 
 
-def search(wide, local, seed, folder, workers, ranges=RANGES, centre=None):
+def search(wide, local, seed, folder, workers, ranges=RANGES, centre=None, stride=STRIDE):
     """wide points drawn over ranges, then local points stepped from the best so far, in rounds of workers."""
     generator = random.Random(seed)
     centre = centre or Point()
@@ -369,8 +370,33 @@ def search(wide, local, seed, folder, workers, ranges=RANGES, centre=None):
     while done < wide + local:
         best = min(results.values(), key=score)
         count = min(workers, wide + local - done)
-        run_batch([step(generator, best.point, ranges) for _ in range(count)], done, folder, workers, results)
+        run_batch([step(generator, best.point, ranges, stride) for _ in range(count)], done, folder, workers, results)
         done += count
+    return [results[index] for index in sorted(results)]
+
+
+# The plan's third design change: M1's gate and bulk resistance move in opposite directions with the
+# number of fingers, so the same total width is tried as fewer wide fingers and more narrow ones.
+FINGER_WIDTHS = (3.0, 4.0, 5.0, 6.0, 8.0)
+FINE_LEGS = 16          # the finger study's mirror choices, finer than the search's so that M1's current holds
+FINE_REPLICA = 8
+
+
+def finger_points(point, widths=FINGER_WIDTHS):
+    """The point at each finger width: M1 and M2 keep their total width and M1 its current, to whole fingers."""
+    total = point.m1_fingers * point.finger_width
+    values = drawn(point)
+    points = []
+    for width in widths:
+        count = max(1, round(total / width))
+        points.append(legs(point, values | {"finger_width": width, "m1_fingers": count}, FINE_LEGS, FINE_REPLICA))
+    return points
+
+
+def fingers(point, folder, workers):
+    """Evaluate the finger study of one point, each width in its own folder."""
+    results = {}
+    run_batch(finger_points(point), 0, folder, workers, results)
     return [results[index] for index in sorted(results)]
 
 
@@ -392,10 +418,17 @@ def main(arguments):
     parser.add_argument("workers", nargs="?", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     parser.add_argument("--start", help="a design point file whose point is the centre, instead of the default")
     parser.add_argument("--ptat", action="store_true", help="also vary the PTAT share of M1's and the tail's legs")
+    parser.add_argument("--stride", type=float, default=STRIDE, help="the most a local step moves a variable, "
+                        f"as a share of its range (default {STRIDE:g})")
+    parser.add_argument("--fingers", action="store_true",
+                        help="only the finger study of the --start point: the same width in fingers of each of "
+                             + ", ".join(f"{width:g}" for width in FINGER_WIDTHS) + " um")
     try:
         options = parser.parse_args(arguments)
         if options.wide < 1 or options.local < 0 or options.workers < 1:
             parser.error("WIDE and WORKERS must be at least 1, LOCAL at least 0")
+        if not 0 < options.stride <= 1:
+            parser.error("the stride must lie above 0 and at most 1")
     except SystemExit as stop:
         return stop.code
 
@@ -403,7 +436,14 @@ def main(arguments):
     centre = design.read(options.start)[0] if options.start else None
     ranges = RANGES | PATTERNS if options.ptat else RANGES
     folder = Path(options.folder)
-    results = search(options.wide, options.local, options.seed, folder, options.workers, ranges, centre)
+    if options.fingers:
+        if centre is None:
+            print("search: the finger study needs --start", file=sys.stderr)
+            return 2
+        results = fingers(centre, folder, options.workers)
+    else:
+        results = search(options.wide, options.local, options.seed, folder, options.workers, ranges, centre,
+                         options.stride)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "results.json").write_text(json.dumps(
         [{"point": r.point.as_dict(), "figures": r.figures, "error": r.error} for r in results], indent=1))
