@@ -1,6 +1,6 @@
 LNA two-port S-parameters from 10 MHz to 10 GHz for the stability factors
 .param vdd=3.3 rs=50 cload=1p q_lg=30 q_cb=100 f_lo=880e6 f_hi=915e6 t0=290
-.param lg=21.86n cb=10p
+.param lg=22.265n cb=10p
 .param forward=1
 
 * ngspice 45 has no pi in parameter expressions.

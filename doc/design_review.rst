@@ -13,9 +13,9 @@ specification without simulation. The figures are the review's hand and probe va
 a test needs them.
 
 DR10 and DR18 are covered by tests of the spiral model, and DR11 by the tests of the centroid
-check and its planted fault. The rows that the LNA's sizing, schematic and bias chain answer name
-their runs, each of 2026-12-24 on the schematic, before any layout. The last column of every
-other row names the issue that will build its test or run.
+check and its planted fault. The rows that the LNA's sizing, schematic, bias chain and RF benches
+answer name their runs, each of 2026-12-24 on the schematic, before any layout. The last column of
+every other row names the issue that will build its test or run.
 
 .. list-table::
    :header-rows: 1
@@ -38,9 +38,9 @@ other row names the issue that will build its test or run.
        taken from simulation, never assumed, and must stay at or below 5.8 mA. The replica is
        cascoded to M1's drain voltage.
      - The op bench on the schematic at the nine lock points, in ``signoff run
-       signoff/lna.toml`` (signoff 1.6c, 2026-12-24): 5.74 mA at worst (ff, -40 °C). The
+       signoff/lna.toml`` (signoff 1.6c, 2026-12-24): 5.68 mA at worst (ff, -40 °C). The
        crossings run (``python3 -m zebwire.sizing.crossings``, 2026-12-24): ff with bcs at
-       125 °C gives 5.66 mA, and ss with bcs gives 6.23 to 6.35 mA, a listed miss in
+       125 °C gives 5.64 mA, and ss with bcs gives 6.19 to 6.27 mA, a listed miss in
        signoff/pending (zebwire:crossings). The tempco bench in the same sign-off run: 0.52,
        1.13 and 1.47 % at tt, ss and ff.
    * - DR2
@@ -56,27 +56,35 @@ other row names the issue that will build its test or run.
        centre-tapped inductor3 fallback was dropped again under DR14. The sizing search holds
        the compression at -20 dBm at ff and -40 °C itself, from two coherent transients, in
        place of the 22.5 dB window.
-     - The p1db bench at ff and -40 °C (greatest gain) and at ss and 125 °C, held against the
-       sizing table's P1dB bound, built by the issue "LNA RF benches on the schematic". The
-       sizing table (``python3 -m zebwire.sizing.lna table``, 2026-12-24) gives a bound of
-       -20.4 dBm from the chosen tail, and the search's transients 1.07 dB of compression at
-       -20 dBm.
+     - The p1db bench in ``signoff run signoff/lna.toml`` (2026-12-24): -19.65 dBm at ff
+       and -40 °C and -15.89 dBm at ss and 125 °C, and -19.76 dBm at worst (ss, -40 °C)
+       against the -20 dBm row. The sizing table (``python3 -m zebwire.sizing.lna table``,
+       2026-12-24) gives a P1dB bound of -20.11 dBm from the chosen tail at the greatest gain,
+       24.0 dB at ff and -40 °C, so the bench lies 0.46 dB above the bound. The long form with
+       1 dB steps and a run with 200 periods of settling at T/128 agree with the short form
+       within 0.04 dB at both corners (the benches' notes, p1db.sp and p1db.py).
    * - DR3
      - With a small Cex, Ls = Rs/ωT comes to about 0.9 nH and M1 carries 6.1 mA peak of RF
        current at -20 dBm, more than its bias, so M1 clips.
      - major
      - Cex has a lower bound that keeps M1's RF current under 0.8 of its bias, and an upper
        bound that keeps ωT_eff/ω0 at 3 or more. DR15 names the corner of each bound.
-     - The sizing table's RF-current row (2026-12-24): 0.88 of the bias at ff and -40 °C at the
-       chosen point. The p1db bench is built by the issue "LNA RF benches on the schematic".
+     - The sizing table's RF-current row (2026-12-24): 1.02 times the bias at ff and -40 °C
+       at the chosen point, so the bound is broken, and the p1db bench stands in for it, as
+       DR15 allows: 0.85 dB of compression at -20 dBm there and P1dB met at all nine points in
+       ``signoff run signoff/lna.toml`` (2026-12-24).
    * - DR4
      - The plan read gain at v(rfin), the chip pin behind Lg. The pin swings 2.3 to 5.8 times
        more than the 50 Ω port, so the gain reads 7 to 15 dB low, and tuning against it would
        raise the real gain and lower P1dB.
      - major
      - The benches call the port node rfport and take gain there.
-     - The rf bench prints v(rfin)/v(rfport) at tt, held to the hand value of about 2.3 at Cex
-       0.8 pF. Built by the issue "LNA RF benches on the schematic".
+     - The rf bench prints v(rfin)/v(rfport) at every point, 2.526 at tt 27 °C in ``signoff
+       run signoff/lna.toml`` (2026-12-24). tests/test_lna_benches.py runs it at tt 27 °C and
+       holds it to (Zin - Zboard)/Zin for every Zin that the printed S11 allows, 2.34 at a
+       perfect match, and tests/test_rf_noise_benches.py holds the figure to nodal analysis on
+       two stand-ins. The sizing table's hand value at resonance is 1.88, 26 % under, because
+       the kit's Cgs is 42 % under 2/3 W L Cox.
    * - DR5
      - The NF budget had no converter term. Once P1dB limits the gain ahead of the pair, the
        converter adds about 0.3 to F-1, and at 125 °C (device noise at 398 K, NF referred to
@@ -84,8 +92,11 @@ other row names the issue that will build its test or run.
      - major
      - The sizing code keeps a term-by-term NF budget at ss and 125 °C with the converter in it.
        The bias resistor is at least 20 kΩ.
-     - The noise bench at ss and ff at 125 °C, printing the contribution of each device. Built
-       by the issue "LNA RF benches on the schematic".
+     - The noise bench at the nine points in ``signoff run signoff/lna.toml`` (2026-12-24),
+       which prints each instance's share of F - 1: 3.54, 3.70 and 3.46 dB at tt, ss and ff at
+       125 °C, with the converter (pair, degeneration and loads) at 0.32 to 0.37 of F - 1
+       there. The nf row is missed at tt and ss at 125 °C and pending as out of reach. The
+       bias resistor is 30 kΩ.
    * - DR6
      - A tank whose Q is set by the spiral alone (8 to 10) ripples 0.63 dB over 880 to 915 MHz
        when centred and 1.31 dB when its centre moves by 1 %. Corners move MIM by 10 % and
@@ -93,10 +104,11 @@ other row names the issue that will build its test or run.
      - major
      - An rppd shunt across Ld brings the loaded Q to 4 or less (0.60 dB of ripple at a 3 %
        shift), and Ld is sized on the extracted node.
-     - The rf bench at ss with wcs and ff with bcs, at -40 and 125 °C, on the extracted netlist.
-       The bench and its crossings are built by the issue "LNA RF benches on the schematic". The
-       run on the extracted netlist waits for a later issue (extraction) and a later issue (LNA
-       layout).
+     - The rf bench at the nine points in ``signoff run signoff/lna.toml`` (2026-12-24):
+       ripple 0.80 and 0.57 dB at ss with wcs at -40 and 125 °C, and 0.53 and 0.19 dB at ff
+       with bcs, against the 1 dB row. The crossings run (2026-12-24) gives 0.85 dB at worst
+       (ff with wcs, -40 °C). The run on the extracted netlist waits for a later issue
+       (extraction) and a later issue (LNA layout).
    * - DR7
      - The lvs catch of "Ld one turn short" was doubted, on the reading that the kit's LVS
        compares inductor2 by w, s and d only. The review then records a run of ``signoff run
@@ -118,11 +130,13 @@ other row names the issue that will build its test or run.
      - The fault is planted in M1 alone. A spec:ripple entry is added (ripple rises from 0.3 to
        1.6 to 1.9 dB in the probe). The spec:nf entry stays and is listed as a miss if it
        misses. The sizing code prints the half-width figures.
-     - Three fault entries (s11, nf, ripple). The benches that judge them are built by the issue
-       "LNA RF benches on the schematic", and the entries on the laid-out block come with a
-       later issue (faults). The sizing table's half-width rows (2026-12-24): S11 -7.0 to
-       -8.1 dB against -17.4 dB clean, ripple 0.94 to 1.14 dB against 0.49 dB clean, and NF
-       5.00 dB at ss and 125 °C against 3.72 dB, while the clean design misses the nf row.
+     - Three fault entries (s11, nf, ripple) in signoff/lna.toml, on the schematic until the
+       layout exists. In ``signoff run signoff/lna.toml`` (2026-12-24) the s11 entry is caught
+       at all nine points (-8.37 to -5.02 dB against the -10 dB row) and the ripple entry too
+       (1.06 to 1.37 dB against 1 dB). The nf entry is a listed miss in signoff/pending,
+       because the clean schematic already misses the nf row; the sizing table gives 5.16 dB
+       at ss and 125 °C with the fault, against 3.70 dB clean. The entries on the laid-out
+       block come with a later issue (faults).
    * - DR9
      - Each fault rebuilt the whole tree. At 8 minutes a build on 2 cores the faults alone take
        about 40 minutes, and the 2-core CI run does not end within its 60 minutes.
@@ -130,8 +144,8 @@ other row names the issue that will build its test or run.
      - A fault's build remakes only the default LNA cell. The p1db short form is set from the
        measured time of one amplitude. The CI table holds measured times only.
      - A whole CI run pinned to 2 cores and timed, once the LNA is laid out, by a later issue
-       (CI timing on 2 cores). The first measured points, of the primitives alone on 8 cores and
-       pinned to 2, are in the note CI run times.
+       (CI timing on 2 cores). The p1db short form takes nine powers from one measured
+       amplitude of about 4 s, and the measured points are in the note CI run times.
    * - DR10
      - One turn of w 4 µm and d 240 µm gives 0.65 nH by modified Wheeler and 0.81 nH by current
        sheet, a 19.5 % gap against the 10 % formula row.
@@ -166,12 +180,14 @@ other row names the issue that will build its test or run.
        meets every row, the search is attempt 1 of an out-of-reach record for nf, with three
        named design changes as the next attempts. The nf fault entry is then a listed miss,
        because a row that the clean design fails cannot catch a fault.
-     - The search's front, ``python3 -m zebwire.sizing.search 40 16 1`` (56 points,
-       2026-12-24), in the LNA design notes: no point held supply current, compression, gain
-       and S11 together. The chosen point gives 3.72 dB of hot NF, 1.07 dB of compression at
-       -20 dBm and 17.69 dB at ss and 125 °C. It is attempt 1 of the nf row's out-of-reach
-       record in signoff/pending. Noise and p1db on the schematic with signoff's benches are
-       built by the issue "LNA RF benches on the schematic".
+     - Attempt 1, the search's front, ``python3 -m zebwire.sizing.search 40 16 1`` (56
+       points, 2026-12-24), in the LNA design notes: no point held supply current,
+       compression, gain and S11 together. Attempts 2 and 3, the PTAT shares of M1's and the
+       tail's legs and M1's finger width (2026-12-24, LNA design notes, Attempts on the nf
+       row): the chosen point holds every other row with 3.70 dB of hot NF. In ``signoff run
+       signoff/lna.toml`` (2026-12-24) noise at tt, ss and ff at 125 °C gives 3.54, 3.70 and
+       3.46 dB, and p1db at ff and -40 °C gives -19.65 dBm. The nf row and the nf fault entry
+       are pending, the row as out of reach.
    * - DR13
      - An undegenerated converter spreads the gain by 4.4 to 5.0 dB from ff at -40 °C to ss at
        125 °C. 21 dB at the top then leaves 16.8 dB at the bottom, and no undegenerated point
@@ -180,12 +196,14 @@ other row names the issue that will build its test or run.
      - The pair is degenerated by rppd. The greatest gain is at most 22.5 dB and the least at
        least 18.5 dB. The tail is sized at the greatest gain with the extracted output
        capacitance (about 2.4 to 2.6 mA).
-     - rf at ff and -40 °C and at ss and 125 °C, and p1db at ff and -40 °C, on the extracted
-       netlist. The benches are built by the issue "LNA RF benches on the schematic". The
-       extracted run waits for a later issue (extraction) and a later issue (LNA layout). With
-       the pair degenerated, the sizing search (2026-12-24) still found the gain moving by 4.0
-       to 7.4 dB from ss at 125 °C to ff at -40 °C over its 56 points, 5.9 dB on average, with
-       bias currents that are nearly flat over temperature.
+     - rf at ff and -40 °C and at ss and 125 °C, and p1db at ff and -40 °C, on the schematic
+       in ``signoff run signoff/lna.toml`` (2026-12-24): 23.69 and 18.72 dB of least gain over
+       the band, and -19.65 dBm. The greatest gain at ff and -40 °C is 24.0 dB (sizing table),
+       over the plan's 22.5 dB, while P1dB still holds there. The extracted run waits for a
+       later issue (extraction) and a later issue (LNA layout). The first sizing search
+       (2026-12-24) found the gain moving by 4.0 to 7.4 dB from ss at 125 °C to ff at -40 °C
+       over its 56 points, and at the chosen point the least gain over the band moves by
+       5.0 dB.
    * - DR14
      - The tuned-output fallback makes hot NF worse. Its 1 mA tail narrows the pair's linear
        range, the first stage may give only 18.7 dB, and NF reaches 5.0 to 5.4 dB at ss and
@@ -202,17 +220,19 @@ other row names the issue that will build its test or run.
        for a window at every corner), or the RF-current bound is replaced by what the p1db bench
        shows.
      - The sizing table's rows for both bounds, and omega_T and the RF-current share at tt
-       27 °C, ff -40 °C and ss 125 °C (2026-12-24): at the chosen M1 current of 2.68 mA the
-       window is empty again, 0.91 pF needed against 0.62 pF allowed, and Cex is 0.82 pF. The
-       unit tests of the window in tests/test_sizing_lna.py fail an empty window and name both
-       bounds.
+       27 °C, ff -40 °C and ss 125 °C (2026-12-24): at the chosen M1 current of 2.24 mA the
+       window is empty again, 1.02 pF needed against 0.55 pF allowed, and Cex is 0.75 pF. The
+       p1db bench stands in for the RF-current bound (DR3). The unit tests of the window in
+       tests/test_sizing_lna.py fail an empty window and name both bounds.
    * - DR16
      - The plan's s11 row put the 50 Ω port at rfin. The impedance at the pin is 43 - j113 Ω, so
        S11 there reads -2.2 dB against -20 to -31 dB at rfport, and every s11 item would fail.
      - major
      - S11 is taken at rfport, the 50 Ω source port, with the DC block and Lg in the bench.
-     - The rf bench at tt 27 °C, and a unit test that holds the port node to rfport. Built by
-       the issue "LNA RF benches on the schematic".
+     - The rf bench at the nine points in ``signoff run signoff/lna.toml`` (2026-12-24):
+       S11 at rfport is -16.47 dB at worst (ff, 125 °C). tests/test_rf_noise_benches.py holds
+       the port node of the rf, noise and p1db decks to rfport, with Rs ending there and the DC
+       block starting there.
    * - DR17
      - Sizing M1 as one multi-finger instance misjudges the block. signoff simulates the
        extracted rfnmosHV finger by finger (ng 1, rfmode 1), and the kit's RF model gives every
@@ -223,11 +243,11 @@ other row names the issue that will build its test or run.
      - major
      - The sizing search and the schematic write M1 finger by finger, repeating the instance
        without ``m=``, and the single-instance figure is printed as a bound.
-     - The sizing table's two NF figures (2026-12-24): 4.70 to 4.75 dB at 125 °C with M1 and
-       M2 as one instance each, against 3.51 to 3.72 dB finger by finger. Noise and rf on the
-       schematic against the same benches on the extracted netlist, with the benches from the
-       issue "LNA RF benches on the schematic", and the extracted run from a later issue
-       (extraction) and a later issue (LNA layout).
+     - The sizing table's two NF figures (2026-12-24): 4.64 to 4.69 dB at 125 °C with M1 and
+       M2 as one instance each, against 3.46 to 3.70 dB finger by finger, which the noise bench
+       confirms in ``signoff run signoff/lna.toml`` (2026-12-24). Noise and rf on the
+       extracted netlist come with a later issue (extraction) and a later issue (LNA
+       layout).
    * - DR18
      - The spiral model's series resistance has no temperature coefficient. Aluminium rises
        about 0.39 %/K, 38 % from 27 to 125 °C. With a 940 Ω shunt, a loaded Q of 4 and a spiral
@@ -255,7 +275,7 @@ other row names the issue that will build its test or run.
      - At every corner and ramp the startup bench requires the PTAT current, the CTAT current
        and their sum each to settle within 5 % of its intended operating-point value. A planted
        fault holds the CTAT branch off and must fail.
-     - ``make startup`` at the nine points with the 1 µs and 1 ms ramps: 4.2e-4 % at worst
+     - ``make startup`` at the nine points with the 1 µs and 1 ms ramps: 3.2e-4 % at worst
        (2026-12-24). In this design the CTAT branch is fed from the PTAT loop and has no zero
        state of its own, so the planted case makes it self-biased instead
        (lna_ctat_self_biased): op still finds it running, and the ramps at -40 °C leave it off.
@@ -270,6 +290,7 @@ corners, the second floorplan (rfin on the south edge), and the run times of DRC
 transients. DR19 gave the start-up part a failing case and a pass criterion, and the startup
 bench and its two planted faults now cover it. The second floorplan is judged when a
 later issue (LNA layout) builds both floorplans, and the run times go into the measured CI
-table. The reference's loop stability still has no test of its own. The planned stability bench
-takes the least Rollett μ of the block's S-parameters and does not open the reference's loop, so
-it will not show a loop that rings or oscillates.
+table. The reference's loop stability still has no test of its own. The stability bench
+(``make stability``, least Edwards-Sinsky μ 1.0149 over the nine points, 2026-12-24) takes the
+block's S-parameters and does not open the reference's loop, so it would not show a loop that
+rings or oscillates (signoff/pending, zebwire:bench:reference-loop).

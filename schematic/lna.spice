@@ -31,15 +31,13 @@ XMv2 v1 v1 vss vss sg13_hv_nmos w=20u l=0.5u ng=4
 XCv vcas vss cap_cmim w=36.46u l=36.46u
 
 * BIAS REPLICA OF M1, its drain held at M1's drain by its cascode
-XPrp rtop pb vdd vdd sg13_hv_pmos w=17.5u l=2u ng=7
-XPrc rtop pc vdd vdd sg13_hv_pmos w=70u l=2u ng=28
+XPrp rtop pb vdd vdd sg13_hv_pmos w=12.5u l=2u ng=5
+XPrc rtop pc vdd vdd sg13_hv_pmos w=50u l=2u ng=20
 XMr2_1 rtop vcas rcasc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XMr2_2 rtop vcas rcasc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XMr2_3 rtop vcas rcasc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XMr1_1 rcasc rtop rsource vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XMr1_2 rcasc rtop rsource vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XMr1_3 rcasc rtop rsource vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XRr rsource vss vss rppd w=2u l=0.4186u
+XRr rsource vss vss rppd w=2u l=0.7732u
 XCr rtop vss cap_cmim w=36.46u l=36.46u
 XRb rtop rfin vss rppd w=1u l=115.8u
 
@@ -140,10 +138,10 @@ XM2_45 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XM2_46 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XM2_47 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XM2_48 tank vcas casc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XCex rfin s1 cap_cmim w=22.44u l=22.44u
-XLs s1 vss vss inductor2 w=8u s=2.1u d=188.6u nr_r=3
-XLd vdd tank vss inductor2 w=5.5u s=2.1u d=358.4u nr_r=9
-XRsh vdd tank vss rppd w=2u l=16.85u
+XCex rfin s1 cap_cmim w=22.31u l=22.31u
+XLs s1 vss vss inductor2 w=8u s=2.1u d=191.2u nr_r=3
+XLd vdd tank vss inductor2 w=5u s=2.1u d=363.3u nr_r=9
+XRsh vdd tank vss rppd w=2u l=14.69u
 
 * CONVERTER
 XCc tank ga cap_cmim w=25.77u l=25.77u
@@ -152,14 +150,14 @@ XRd1 vdd vb vss rppd w=1u l=114.6u
 XRd2 vb vss vss rppd w=1u l=140.2u
 XRga vb ga vss rppd w=1u l=154.5u
 XRgb vb gb vss rppd w=1u l=154.5u
-XMa outn ga sa vss sg13_hv_nmos w=160u l=0.45u ng=32
-XMb outp gb sb vss sg13_hv_nmos w=160u l=0.45u ng=32
-XRsa sa tail vss rppd w=4u l=2.954u
-XRsb sb tail vss rppd w=4u l=2.954u
-XRLa vdd outn vss rppd w=4u l=14.71u
-XRLb vdd outp vss rppd w=4u l=14.71u
+XMa outn ga sa vss sg13_hv_nmos w=140u l=0.45u ng=28
+XMb outp gb sb vss sg13_hv_nmos w=140u l=0.45u ng=28
+XRsa sa tail vss rppd w=4u l=2.87u
+XRsb sb tail vss rppd w=4u l=2.87u
+XRLa vdd outn vss rppd w=4u l=15.14u
+XRLb vdd outp vss rppd w=4u l=15.14u
 XPnp nt pb vdd vdd sg13_hv_pmos w=7.5u l=2u ng=3
 XPnc nt pc vdd vdd sg13_hv_pmos w=30u l=2u ng=12
 XMtd nt nt vss vss sg13_hv_nmos w=10u l=1u ng=2
-XMt tail nt vss vss sg13_hv_nmos w=475u l=1u ng=95
+XMt tail nt vss vss sg13_hv_nmos w=495u l=1u ng=99
 .ends lna

@@ -20,6 +20,7 @@ from zebwire.sizing import noise  # noqa: E402
 
 RF = ROOT / "benches" / "rf.sp"
 NOISE = ROOT / "benches" / "noise.sp"
+P1DB = ROOT / "benches" / "p1db.sp"
 POST = ROOT / "benches" / "noise.py"
 CASES = ROOT / "tests" / "cases"
 BOLTZMANN = 1.380649e-23
@@ -194,13 +195,13 @@ def test_rf_deck_fails_without_the_block(tmp_path):
 
 
 # LG OF THE BENCHES
-@pytest.mark.parametrize("deck", [RF, NOISE])
+@pytest.mark.parametrize("deck", [RF, NOISE, P1DB])
 def test_each_deck_has_the_chosen_points_lg(deck):
     chosen = json.loads((ROOT / "schematic" / "lna.point.json").read_text())["point"]["lg"]
     assert deck_parameters(deck)["lg"] == pytest.approx(chosen, rel=1e-4)
 
 
-@pytest.mark.parametrize("deck", [RF, NOISE])
+@pytest.mark.parametrize("deck", [RF, NOISE, P1DB])
 def test_each_deck_takes_its_port_at_rfport(deck):
     """DR4 and DR16: the source resistor ends at rfport, and the DC block starts there."""
     lines = [line.split() for line in deck.read_text().splitlines()]

@@ -12,7 +12,7 @@ The LNA is an inductively degenerated cascode for the EGSM uplink band (880 to 9
 
 ## Circuit
 
-**Reference.** A beta-multiplier loop gives the PTAT current. Its nmos pair is cascoded by a second diode-connected device stacked on the first (XM3c over XM3, XM4c over XM4, K = 4 with XRs in XM4's source), so XM4's drain sits at XM3's drain voltage without a separate cascode bias. The CTAT branch forces the Vgs of a wide XMc1 across XRc through the follower XMc2. XMc1's drain current is a copy of the PTAT current, so the CTAT branch has no zero-current state of its own while the loop runs. XMc1 is kept in moderate inversion, where its Vgs falls with temperature. Every output of the reference is made of legs, each one PTAT finger and four CTAT fingers of the output mirrors, about 18.5 uA at tt and 27 C. The ratio of PTAT to CTAT fingers and the ratio of XRc to XRs set the temperature slope.
+**Reference.** A beta-multiplier loop gives the PTAT current. Its nmos pair is cascoded by a second diode-connected device stacked on the first (XM3c over XM3, XM4c over XM4, K = 4 with XRs in XM4's source), so XM4's drain sits at XM3's drain voltage without a separate cascode bias. The CTAT branch forces the Vgs of a wide XMc1 across XRc through the follower XMc2. XMc1's drain current is a copy of the PTAT current, so the CTAT branch has no zero-current state of its own while the loop runs. XMc1 is kept in moderate inversion, where its Vgs falls with temperature. Every output of the reference is made of legs, each one PTAT finger and four CTAT fingers of the output mirrors, about 18.5 uA at tt and 27 C. The sizing search can also draw the legs of M1's replica and of the tail with more PTAT fingers (Attempts on the nf row), and the chosen point keeps one. The ratio of PTAT to CTAT fingers and the ratio of XRc to XRs set the temperature slope.
 
 **Start-up.** XS1 is a diode-connected nmos from the loop's pmos gate line (pb) to the top of the diode stack (a1). At zero current pb sits near vdd minus a threshold and a1 near ground, so XS1 conducts and pulls the loop out of its zero state. Once the loop runs, a1 sits within 0.35 V of pb at every corner and XS1's source is 2 V above the substrate, so it is off. The startup bench measures what it draws then (see below).
 
@@ -40,7 +40,7 @@ The rppd corner moves every V/R current by about 10 %, and the reference follows
 
 ### Start-up
 
-`make startup` (benches/startup.py) ramps vdd from 0 to 3.3 V in 1 us and in 1 ms and compares the PTAT current (v(s4) across XRs), the CTAT current (v(x) across XRc) and their sum at iref_test 10 us after the ramp with the op of the same deck. On the chosen schematic the worst departure over the nine points and both ramps is 4.2e-4 %, against the 5 % bar of DR19 (run of 2026-12-24, build/startup/). The runner removes rfmode=1 from its copy of the schematic, so M1, M2 and the replica run on the kit's quasi-static model there, because the non-quasi-static model stopped some ramps with a timestep too small. Both forms give the same operating point to eight digits (op.sp on both at tt 27 C and ff -40 C, 2026-12-24: 5.23160 and 5.73882 mA). The benches' notes (startup.sp and startup.py) have the details.
+`make startup` (benches/startup.py) ramps vdd from 0 to 3.3 V in 1 us and in 1 ms and compares the PTAT current (v(s4) across XRs), the CTAT current (v(x) across XRc) and their sum at iref_test 10 us after the ramp with the op of the same deck. On the chosen schematic the worst departure over the nine points and both ramps is 3.2e-4 %, against the 5 % bar of DR19 (run of 2026-12-24, build/startup/). The runner removes rfmode=1 from its copy of the schematic, so M1, M2 and the replica run on the kit's quasi-static model there, because the non-quasi-static model stopped some ramps with a timestep too small. Both forms give the same operating point to nine digits (op.sp on both at tt 27 C and ff -40 C, 2026-12-24: 5.19228 and 5.67754 mA). The benches' notes (startup.sp and startup.py) have the details.
 
 Two planted faults of signoff/lna.toml rebuild the schematic from a patched generator, and `make startup` must fail on each:
 
@@ -59,56 +59,58 @@ Once the loop runs, XS1 draws under 1e-3 pA at tt 27 C, ff -40 C, ss 125 C and f
 |---|---|---|---|---|---|
 | Cox of sg13g2_hv_nmos_psp_rf | 4.65 |  | fF/um^2 |  | epsroxo e0 / toxo of the model card |
 | W_opt, 1/(3 w0 L Cox Rs) | 564.9 |  | um |  | M1 is 240 um |
-| M1 current |  | 2.683 | mA |  | set by the replica's mirror ratio |
-| M1 Cgs, 2/3 W L Cox | 334.8 | 196.5 | fF | +70 % | simulated: cgs and cgsol of every finger |
-| M1 gm | 24.93 | 18.6 | mS | +34 % | hand: square law with uo of the card at the simulated current |
-| omega_T / omega_0 with Cex | 2.866 | 3.258 |  | -12 % | simulated gm in both |
-| Ls = Rs / omega_T | 2.721 | 4.462 | nH | -39 % | simulated column: the drawn spiral's model inductance |
-| Lg + Ls resonant with Cgs + Cex | 26.6 | 20.88 | nH | +27 % | simulated column: the off-chip Lg tuned for the best S11 at tt |
-| v(rfin)/v(rfport) at 897.5 MHz | 1.751 | 2.174 |  | -19 % | hand: 1/(w0 (Cgs + Cex) 2 Rs) at resonance |
-| tank node capacitance | 520.1 | 482.1 | fF | +8 % | simulated: 1/(w_peak^2 Ld) from the tank's peak |
-| Ld for 897.5 MHz | 60.47 | 64.86 | nH | -7 % | simulated column: the tuned spiral |
-| Ld series R at 897.5 MHz | 50.71 |  | ohm |  | the inductor2 model |
-| largest shunt for a loaded Q of 4 | 3210 | 2861 | ohm | +12 % | simulated column: the chosen shunt |
-| loaded Q of the tank | 3.789 |  |  |  |  |
-| first stage gain, port to tank | 39.11 | 29.8 | dB | +31 % | hand: omega_T/(omega_0 Rs) times the tank's R |
-| Cex, least for RF current under 0.8 of bias at ff -40 C | 0.9145 | 0.816 | pF | +12 % | M1's RF current at -20 dBm 2.61 mA against 2.98 mA of bias |
-| Cex, most for omega_T at least 3 omega_0 at ss 125 C | 0.6165 | 0.816 | pF | -24 % | omega_T/omega_0 2.41 there |
-| M1 gm at tt 27 C |  | 18.6 | mS |  |  |
-| omega_T/omega_0 and RF current share at tt 27 C | 3.258 | 0.7679 |  | +324 % | hand column: omega_T ratio, simulated column: RF current over bias, both from that corner's op values |
-| M1 gm at ff -40 C |  | 23.7 | mS |  |  |
-| omega_T/omega_0 and RF current share at ff -40 C | 4.129 | 0.8774 |  | +371 % | hand column: omega_T ratio, simulated column: RF current over bias, both from that corner's op values |
-| M1 gm at ss 125 C |  | 13.67 | mS |  |  |
-| omega_T/omega_0 and RF current share at ss 125 C | 2.406 | 0.6232 |  | +286 % | hand column: omega_T ratio, simulated column: RF current over bias, both from that corner's op values |
+| M1 current |  | 2.238 | mA |  | set by the replica's mirror ratio |
+| M1 Cgs, 2/3 W L Cox | 334.8 | 195.5 | fF | +71 % | simulated: cgs and cgsol of every finger |
+| M1 gm | 22.77 | 16.9 | mS | +35 % | hand: square law with uo of the card at the simulated current |
+| omega_T / omega_0 with Cex | 2.763 | 3.17 |  | -13 % | simulated gm in both |
+| Ls = Rs / omega_T | 2.797 | 3.831 | nH | -27 % | simulated column: the drawn spiral's model inductance |
+| Lg + Ls resonant with Cgs + Cex | 29.43 | 22.27 | nH | +32 % | simulated column: the off-chip Lg tuned for the best S11 at tt |
+| v(rfin)/v(rfport) at 897.5 MHz | 1.876 | 2.526 |  | -26 % | hand: 1/(w0 (Cgs + Cex) 2 Rs) at resonance |
+| tank node capacitance | 502.3 | 493.6 | fF | +2 % | simulated: 1/(w_peak^2 Ld) from the tank's peak |
+| Ld for 897.5 MHz | 62.61 | 64.07 | nH | -2 % | simulated column: the tuned spiral |
+| Ld series R at 897.5 MHz | 50.31 |  | ohm |  | the inductor2 model |
+| largest shunt for a loaded Q of 4 | 3186 | 1939 | ohm | +64 % | simulated column: the chosen shunt |
+| loaded Q of the tank | 3.096 |  |  |  |  |
+| first stage gain, port to tank | 37.01 | 29.39 | dB | +26 % | hand: omega_T/(omega_0 Rs) times the tank's R |
+| Cex, least for RF current under 0.8 of bias at ff -40 C | 1.016 | 0.75 | pF | +35 % | M1's RF current at -20 dBm 2.53 mA against 2.47 mA of bias |
+| Cex, most for omega_T at least 3 omega_0 at ss 125 C | 0.5474 | 0.75 | pF | -27 % | omega_T/omega_0 2.35 there |
+| M1 gm at tt 27 C |  | 16.9 | mS |  |  |
+| omega_T/omega_0 and RF current share at tt 27 C | 3.17 | 0.8957 |  | +254 % | hand column: omega_T ratio, simulated column: RF current over bias, both from that corner's op values |
+| M1 gm at ff -40 C |  | 21.47 | mS |  |  |
+| omega_T/omega_0 and RF current share at ff -40 C | 4.004 | 1.024 |  | +291 % | hand column: omega_T ratio, simulated column: RF current over bias, both from that corner's op values |
+| M1 gm at ss 125 C |  | 12.49 | mS |  |  |
+| omega_T/omega_0 and RF current share at ss 125 C | 2.354 | 0.7288 |  | +223 % | hand column: omega_T ratio, simulated column: RF current over bias, both from that corner's op values |
 | PTAT branch current, tt 27 C |  | 20.4 | uA |  | XM3's drain |
 | CTAT branch current, tt 27 C |  | 13.25 | uA |  | XMc2's drain |
 | PTAT branch current, ff -40 C |  | 20.26 | uA |  | XM3's drain |
 | CTAT branch current, ff -40 C |  | 14.7 | uA |  | XMc2's drain |
 | PTAT branch current, ss 125 C |  | 22.89 | uA |  | XM3's drain |
 | CTAT branch current, ss 125 C |  | 11.44 | uA |  | XMc2's drain |
-| tail from the swing at the greatest gain | 2.58 | 2.467 | mA | +5 % | greatest gain 22.92 dB at ff -40 C into 1 pF plus 60 fF |
-| P1dB bound from the tail | -20.39 |  | dBm |  | at ff -40 C |
-| F-1, Lg, ss 125 C | 0.1078 | 0.1078 |  | +0 % |  |
-| F-1, Ls, ss 125 C | 0.2339 | 0.1734 |  | +35 % |  |
-| F-1, M1, ss 125 C | 0.1081 | 0.4134 |  | -74 % |  |
-| F-1, M2, ss 125 C | 0.01818 | 0.1296 |  | -86 % |  |
-| F-1, bias resistor, ss 125 C | 0.01497 | 0.01063 |  | +41 % |  |
-| F-1, tank, ss 125 C | 0.04039 | 0.118 |  | -66 % |  |
-| F-1, converter, ss 125 C | 0.04355 | 0.3782 |  | -88 % |  |
-| F-1, other, ss 125 C |  | 0.006268 |  |  | the reference, mirrors and DC block |
-| NF at 897.5 MHz, ss 125 C | 1.95 | 3.687 | dB | -47 % |  |
-| Ls formula gap, 3 turns of w 8 um, d 218.07 um | 0.2681 |  | % |  | fill ratio 0.115 |
-| Ld formula gap, 9 turns of w 5 um, d 367.2 um | 0.4508 |  | % |  | fill ratio 0.144 |
+| tail from the swing at the greatest gain | 2.905 | 2.869 | mA | +1 % | greatest gain 24.03 dB at ff -40 C into 1 pF plus 55 fF |
+| P1dB bound from the tail | -20.11 |  | dBm |  | at ff -40 C |
+| F-1, Lg, ss 125 C | 0.1149 | 0.1149 |  | -0 % |  |
+| F-1, Ls, ss 125 C | 0.2121 | 0.1546 |  | +37 % |  |
+| F-1, M1, ss 125 C | 0.1031 | 0.4014 |  | -74 % |  |
+| F-1, M2, ss 125 C | 0.02077 | 0.1371 |  | -85 % |  |
+| F-1, bias resistor, ss 125 C | 0.01672 | 0.01199 |  | +39 % |  |
+| F-1, tank, ss 125 C | 0.05084 | 0.1321 |  | -62 % |  |
+| F-1, converter, ss 125 C | 0.05134 | 0.3682 |  | -86 % |  |
+| F-1, other, ss 125 C |  | 0.006176 |  |  | the reference, mirrors and DC block |
+| NF at 897.5 MHz, ss 125 C | 1.959 | 3.667 | dB | -47 % |  |
+| Ls formula gap, 3 turns of w 8 um, d 191.222 um | 0.1599 |  | % |  | fill ratio 0.129 |
+| Ld formula gap, 9 turns of w 5 um, d 363.3 um | 0.4684 |  | % |  | fill ratio 0.145 |
 
 The noise terms are shown at ss and 125 C, the worst of the three hot corners; the table prints tt and ff at 125 C as well. The simulated terms group ngspice's noise summary at 897.5 MHz by device, each as F-1 against 4 k T0 Rs.
 
-Most divergences are of two kinds. The kit's model gives M1 a Cgs (cgs and cgsol) 41 % under 2/3 W L Cox and a gm 25 % under the square law's, so the hand omega_T and the hand match (Ls, Lg, v(rfin)/v(rfport)) are 12 to 40 % off. The hand noise budget takes the textbook channel noise alone for M1 and M2, while the kit's model adds gate, bulk and well resistance noise, so the simulated M1 term is about four times the hand one (the plan's probes found the same). The hand first-stage gain also reads 9 dB high (39.1 against 29.8 dB), and the converter's term, referred through that gain, is about nine times the hand one.
+Most divergences are of two kinds. The kit's model gives M1 a Cgs (cgs and cgsol) 42 % under 2/3 W L Cox and a gm 26 % under the square law's, so the hand omega_T and the hand match (Ls, Lg, v(rfin)/v(rfport)) are 13 to 32 % off. The hand noise budget takes the textbook channel noise alone for M1 and M2, while the kit's model adds gate, bulk and well resistance noise, so the simulated M1 term is about four times the hand one (the plan's probes found the same). The hand first-stage gain also reads 7.6 dB high (37.0 against 29.4 dB), and the converter's term, referred through that gain, is about seven times the hand one.
 
-The Cex window is empty at the chosen point, as DR15 found for the plan's first current. The RF-current bound at ff and -40 C needs at least 0.91 pF and the omega_T bound at ss and 125 C allows at most 0.62 pF. The search put Cex at 0.82 pF, between the two, and the compression at -20 dBm at ff and -40 C stands in for the RF-current bound, as the plan allows. There M1's RF current at -20 dBm reaches 0.88 of its bias, and the whole block compresses by 1.07 dB in the search.
+The Cex window is empty at the chosen point, as DR15 found for the plan's first current. The RF-current bound at ff and -40 C needs at least 1.02 pF and the omega_T bound at ss and 125 C allows at most 0.55 pF. The search put Cex at 0.75 pF, between the two, and the p1db bench stands in for the RF-current bound, as the plan allows. There M1's RF current at -20 dBm reaches 1.02 times its bias, and the whole block compresses by 0.85 dB at -20 dBm (p1db bench, ff -40 C).
 
-DR17: at the chosen point, M1 and M2 written as one instance each read 4.70 to 4.75 dB of NF over the band at 125 C, against 3.51 to 3.72 dB finger by finger.
+The P1dB bound from the tail is -20.11 dBm at ff and -40 C, and the p1db bench gives -19.65 dBm there, 0.46 dB above it. The bound takes the pair to deliver 0.93 of its tail at 1 dB of compression and leaves M1 out, so the tail sets the compression point within half a dB.
 
-DR8: with M1 at half width (the replica unchanged), S11 rises to -7.0 to -8.1 dB against -17.4 dB at worst for the clean design, so the s11 entry of the planted fault will catch it. Ripple stays at 0.94 to 1.14 dB, against 0.49 dB clean, so the ripple entry catches it at tt 27 C and ss 125 C and not at ff -40 C. NF moves from 3.72 to 5.00 dB at ss and 125 C, but the clean design already misses the nf row, so no nf catch is possible yet.
+DR17: at the chosen point, M1 and M2 written as one instance each read 4.64 to 4.69 dB of NF over the band at 125 C, against 3.46 to 3.70 dB finger by finger.
+
+DR8: with M1 at half width (the replica unchanged), the sizing table gives S11 of -6.1 to -6.9 dB and ripple of 1.09 to 1.39 dB at tt 27 C, ss 125 C and ff -40 C. In the sign-off run the s11 entry of the planted fault is caught at all nine points (-8.37 to -5.02 dB against the -10 dB row), and so is the ripple entry (1.06 to 1.37 dB against 1 dB). NF moves to 5.16 dB at ss and 125 C, from 3.70 dB clean, but the clean design already misses the nf row, so no nf catch is possible yet.
 
 ## Sizing search
 
@@ -132,9 +134,9 @@ DR8: with M1 at half width (the replica unchanged), S11 rises to -7.0 to -8.1 dB
 | tail current, as tail fingers | 1.4 to 2.8 mA |
 | load, each side | 300 to 1000 Ohm |
 
-The search holds the worst supply current at 5.8 mA, the compression at -20 dBm at ff and -40 C at 1 dB, the least gain at ss and 125 C at 18.5 dB and S11 at -10 dB. It scores a point by how far it misses those, each in its own unit (0.1 mA, 0.2 dB, 0.5 dB and 1 dB), and among equal misses by the greatest NF over tt, ss and ff at 125 C. The search's decks were held to hand values at one point (tests/test_sizing_lna.py): gain, ripple, S11 and NF on a resistor in place of the LNA within 0.01 dB, and the coherent amplitude within 0.2 %.
+The search holds the worst supply current at 5.8 mA, the compression at -20 dBm at ff and -40 C at 1 dB, the least gain at ss and 125 C at 18.5 dB and S11 at -10 dB. It scores a point by how far it misses those, each in its own unit (0.1 mA, 0.2 dB, 0.5 dB and 1 dB), and among equal misses by the greatest NF over tt, ss and ff at 125 C. `python3 -m zebwire.sizing.lna choose` takes the point that meets every held row with the least hot NF, or else the least miss. The search's decks were held to hand values at one point (tests/test_sizing_lna.py): gain, ripple, S11 and NF on a resistor in place of the LNA within 0.01 dB, and the coherent amplitude within 0.2 %.
 
-**No point met every held row.** The front of hot NF against compression and supply current, from the same run (hot NF is the greatest over tt, ss and ff at 125 C; the gains are the least over the band at ss 125 C and the greatest at ff -40 C):
+**No point of this first run met every held row.** The front of hot NF against compression and supply current, from the same run (hot NF is the greatest over tt, ss and ff at 125 C; the gains are the least over the band at ss 125 C and the greatest at ff -40 C):
 
 | point | hot NF (dB) | compression at -20 dBm (dB) | worst supply (mA) | gain ss 125 C (dB) | gain ff -40 C (dB) | worst S11 (dB) | worst ripple (dB) |
 |---|---|---|---|---|---|---|---|
@@ -155,15 +157,72 @@ The search holds the worst supply current at 5.8 mA, the compression at -20 dBm 
 | 41 | 3.93 | 0.77 | 4.97 | 16.72 | 21.93 | -17.5 | 0.53 |
 | 36 | 4.06 | 0.65 | 5.54 | 14.41 | 20.28 | -17.9 | 0.89 |
 
-The front has 33 points; the 17 not shown have hot NF of 4.11 dB or more. The chosen point, 48, is not on this front (point 51 has less compression and supply current at the same NF), because the choice also weighs the gain at ss and 125 C, which the front leaves out.
+The front has 33 points; the 17 not shown have hot NF of 4.11 dB or more. The run chose point 48, the least miss, which is not on this front (point 51 has less compression and supply current at the same NF) because the choice also weighs the gain at ss and 125 C. Its search figures were 3.72 dB of hot NF, 1.07 dB of compression at -20 dBm at ff and -40 C, 17.69 dB of gain at ss and 125 C and 5.74 mA of supply current at worst. It has since been replaced (Attempts on the nf row).
 
-The gain moves by 4.0 to 7.4 dB from ss at 125 C to ff at -40 C over the 56 points, 5.9 dB on average, against the 4 dB between the plan's 18.5 and 22.5 dB. The bias currents are nearly flat over temperature, so M1's gm falls with mobility, by 42 % from ff at -40 C to ss at 125 C at the chosen point (23.7 to 13.7 mS in the sizing table), and the tank's resistance falls with the spiral's temperature coefficient. The three points with hot NF under 3.5 dB have 18.3 to 18.9 dB at ss and 125 C and 23.6 to 24.1 dB at ff and -40 C, where they compress by 1.55 to 1.69 dB at -20 dBm. The points that hold the compression have less gain at ss and 125 C and more hot NF.
-
-**Chosen point.** `python3 -m zebwire.sizing.lna choose` took point 48, the least miss, and wrote schematic/lna.point.json and schematic/lna.spice. Its search figures are 3.72 dB of hot NF, 1.07 dB of compression at -20 dBm at ff and -40 C, 17.69 dB of gain at ss and 125 C (23.07 dB at ff and -40 C), S11 at most -17.4 dB, ripple at most 0.49 dB and 5.74 mA of supply current at worst. It has M1 and M2 of 48 fingers of 5 um, M1 at 2.68 mA (a single replica finger fed by three legs), Cex 0.82 pF, Ls of 4.46 nH (3 turns, d 218.1 um), Ld of 64.9 nH (9 turns of w 5 um, d 367.2 um, 491 um across), a 2.86 kOhm shunt (loaded Q 3.79), pairs of 32 fingers with 255 Ohm of degeneration and 905 Ohm loads, a 2.36 mA tail, and 20.9 nH of off-chip Lg.
-
-This search is the first recorded attempt of the nf row's out-of-reach record, with its best figures above. The next attempts are the plan's three design changes: a partly PTAT current for M1, a tail that follows 1/R of the pair's loads, and M1's fingers against its gate and bulk resistance. They also work on the gain spread, which is what keeps the NF, gain and P1dB rows apart here.
+The gain moves by 4.0 to 7.4 dB from ss at 125 C to ff at -40 C over the 56 points, 5.9 dB on average, against the 4 dB between the plan's 18.5 and 22.5 dB. The bias currents are nearly flat over temperature, so M1's gm falls with mobility (21.5 to 12.5 mS from ff at -40 C to ss at 125 C at the chosen point, in the sizing table), and the tank's resistance falls with the spiral's temperature coefficient. The three points with hot NF under 3.5 dB have 18.3 to 18.9 dB at ss and 125 C and 23.6 to 24.1 dB at ff and -40 C, where they compress by 1.55 to 1.69 dB at -20 dBm. The points that hold the compression have less gain at ss and 125 C and more hot NF.
 
 An earlier run of the search, before the loaded-Q cut was added, chose a point with the tank at a loaded Q of 5.0 and 1.6 dB of ripple. That point is not used.
+
+## Attempts on the nf row
+
+The nf row (3.5 dB) is missed at 125 C, and the search above is attempt 1 of its out-of-reach record. The next attempts are the plan's three design changes. The first two work on the currents and go into the search as more variables; the third works on M1's layout.
+
+**Attempt 2, PTAT shares of M1's current and of the tail.** `--ptat` adds two variables, the number of PTAT fingers in each 5-finger leg of the replica's and of the tail's mirrors (1 to 5, so a leg runs from 1 PTAT and 4 CTAT fingers, the first design, to all PTAT). More PTAT share raises M1's gm hot, against its mobility. Every leg is a V/R current of rppd, so the tail already follows 1/R of the rppd loads across the process corners, and a PTAT share in the tail makes its current rise with temperature as well, which holds the pair's gain hot. Two runs, on 2026-12-24:
+
+- `python3 -m zebwire.sizing.search 1 39 2 build/sizing/attempt2 4 --start schematic/lna.point.json --ptat`, 40 points from point 48, with four workers. One point met every held row: point 14, with 3.76 dB of hot NF and 0.90 dB of compression. The least hot NF was 3.50 dB at point 27 (two PTAT fingers a leg in both mirrors), at 1.20 dB of compression.
+- `python3 -m zebwire.sizing.search 1 35 3 build/sizing/attempt2b 3 --start schematic/lna.point.json --ptat --stride 0.08`, 36 points from point 14, steps of at most 8 % of each range, with three workers.
+
+The second run, by PTAT fingers a leg:
+
+| M1's legs | tail's legs | points | least hot NF | its compression, supply | least hot NF that held every row |
+|---|---|---|---|---|---|
+| 1 of 5 | 1 of 5 | 15 | 3.43 dB | 1.38 dB, 5.94 mA | 3.70 dB (point 15) |
+| 1 of 5 | 2 of 5 | 9 | 3.67 dB | 0.99 dB, 5.96 mA | none |
+| 2 of 5 | 1 of 5 | 6 | 3.60 dB | 1.18 dB, 6.12 mA | 3.73 dB (point 28) |
+| 2 of 5 | 2 of 5 | 6 | 3.53 dB | 1.23 dB, 6.24 mA | none |
+
+No PTAT share gave a better point that held every row. The points with more PTAT share that reached lower hot NF compressed by more than 1 dB at -20 dBm or drew more than 5.8 mA, and the best point that held every row keeps one PTAT finger a leg in both mirrors. `choose` took it, point 15. Its search figures are 3.70 dB of hot NF, 0.85 dB of compression, 18.72 dB at ss and 125 C, 24.22 dB at ff and -40 C, S11 at most -16.5 dB, ripple at most 0.57 dB and 5.68 mA at worst, against 3.76 dB, 0.90 dB, 18.75 dB, 24.26 dB, -15.3 dB, 0.48 dB and 5.45 mA at point 14 of the first run.
+
+**Attempt 3, M1's fingers against gate and bulk resistance.** `python3 -m zebwire.sizing.search 1 0 1 build/sizing/attempt3 3 --start schematic/lna.point.json --fingers` (2026-12-24, from point 14 of attempt 2) keeps M1's total width and current and redraws it in fingers of 3, 4, 5, 6 and 8 um (80, 60, 48, 40 and 30 fingers), M2 alike. The replica's mirror takes finer ratios here so that M1's current stays within 1 %.
+
+| finger width | fingers | hot NF | compression at -20 dBm | worst supply |
+|---|---|---|---|---|
+| 3 um | 80 | 3.755 dB | 1.05 dB | 5.46 mA |
+| 4 um | 60 | 3.743 dB | 0.97 dB | 5.62 mA |
+| 5 um | 48 | 3.756 dB | 0.91 dB | 5.45 mA |
+| 6 um | 40 | 3.774 dB | 0.86 dB | 5.59 mA |
+| 8 um | 30 | 3.776 dB | 0.85 dB | 5.62 mA |
+
+The finger width moves the hot NF by 0.03 dB, so M1's gate and bulk resistance are not what holds the row.
+
+The row therefore stays in signoff/pending as out of reach, with 3.70 dB at ss and 125 C as its best figure on the schematic. F - 1 at ss and 125 C is 1.35 against the 1.24 that 3.5 dB allows. M1 takes 0.41 of it, Ls 0.15, M2 0.14, the board's Lg 0.11, and the converter 0.37 (noise bench).
+
+## Chosen point
+
+schematic/lna.point.json holds point 15 of the second run of attempt 2. It has M1 and M2 of 48 fingers of 5 um, M1 at 2.24 mA (two replica fingers fed by five legs), Cex 0.75 pF, Ls of 3.83 nH (3 turns, d 191.2 um), Ld of 64.1 nH (9 turns of w 5 um, d 363.3 um), a 1.94 kOhm shunt (loaded Q 3.10), pairs of 28 fingers with 204 Ohm of degeneration and 1000 Ohm loads, a tail of 2.64 mA (99 fingers), and 22.27 nH of off-chip Lg.
+
+## RF figures on the schematic
+
+`signoff run signoff/lna.toml` on the schematic (signoff 1.6c, 2026-12-24) runs the rf, noise and p1db benches at the nine points, and op and rf for 40 mismatch samples at tt. benches/README.md has every point's figures. The worst of each row:
+
+| row | limit | worst on the schematic | where |
+|---|---|---|---|
+| gain | at least 18 dB | 18.72 dB | ss 125 C |
+| ripple | at most 1 dB | 0.80 dB | ss -40 C |
+| s11 | at most -10 dB | -16.47 dB | ff 125 C |
+| nf | at most 3.5 dB | 3.70 dB, missed | ss 125 C |
+| p1db | at least -20 dBm | -19.76 dBm | ss -40 C |
+| supply_current | at most 6 mA | 5.68 mA | ff -40 C |
+| supply_current_mc | at most 6 mA | 5.33 mA | tt, 40 samples |
+| s12 (stretch) | at most -40 dB | -60.40 dB | ff -40 C |
+| nf_stretch (stretch) | at most 2.5 dB | 3.70 dB, missed | ss 125 C |
+| imbalance_mc (stretch) | at most 1 dB | 5.03 dB, missed | tt, 40 samples |
+| phase_error_mc (stretch) | at most 10° | 5.44° | tt, 40 samples |
+| bias_spread_mc (stretch) | at most 0.03 | 0.0093 | tt, 40 samples |
+
+The greatest gain is 24.2 dB at ff and -40 C (the search's figure over the band), over the 22.5 dB top of the plan's window, and P1dB still holds there by 0.35 dB. The nf row is met at ff and 125 C (3.46 dB) and at every point at -40 and 27 C. `make stability` gives a least mu of 1.0149 (ss 125 C, 10 GHz) over the nine points.
+
+The imbalance of 4.6 to 5.4 dB at the nine points comes from the tail device's capacitance at the pair's common source. An ideal tail current in its place gives 0.23 dB (benches/README.md, rf.sp). A tail with less capacitance needs more headroom than the 0.54 V that the tail node has at tt 27 C, and that change is left for a later attempt on the stretch row.
 
 ## Operating point at the nine points
 
@@ -171,33 +230,34 @@ An earlier run of the search, before the loaded-Q cut was added, chose a point w
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt, typ | 5.347 | 5.232 | 5.189 |
-| ss, wcs | 5.022 | 4.896 | 4.813 |
-| ff, bcs | 5.739 | 5.640 | 5.659 |
+| tt, typ | 5.278 | 5.192 | 5.170 |
+| ss, wcs | 4.946 | 4.849 | 4.787 |
+| ff, bcs | 5.678 | 5.609 | 5.643 |
 
-The worst is 5.74 mA at ff and -40 C, under the 5.8 mA of the plan's budget and the 6 mA row. Over 40 mismatch samples at tt (supply_current_mc) the supply current runs from 5.05 to 5.46 mA. At tt and 27 C, M1 takes 2.68 mA and the tail 2.27 mA (the sizing table's op run at tt 27 C), which leaves 0.28 mA for the reference, its outputs, the replica and the divider.
+The worst is 5.68 mA at ff and -40 C, under the 5.8 mA of the plan's budget and the 6 mA row. Over 40 mismatch samples at tt (supply_current_mc) the supply current runs from 5.04 to 5.33 mA. At tt and 27 C, M1 takes 2.24 mA and the tail 2.64 mA (the sizing table and an op run at tt 27 C), which leaves 0.31 mA for the reference, its outputs, the replica and the divider.
 
 ## Crossings
 
-`python3 -m zebwire.sizing.crossings` runs the op bench once outside CI at the crossings (2026-12-24, build/sizing/crossings/):
+`python3 -m zebwire.sizing.crossings` runs the op, rf and noise benches once outside CI at the crossings (2026-12-24, build/sizing/crossings/). Supply current is held to the 5.8 mA budget here, the other figures to their rows:
 
-| process | passives | temperature | vdd | supply current (mA) | iref_test (uA) |
-|---|---|---|---|---|---|
-| ss | wcs | -40 C | 3.0 V | 4.953 | 17.447 |
-| ff | bcs | 125 C | 3.0 V | 5.579 | 20.134 |
-| ss | bcs | -40 C | 3.3 V | 6.349 | 22.371 |
-| ss | bcs | 27 C | 3.3 V | 6.239 | 22.401 |
-| ss | bcs | 125 C | 3.3 V | 6.232 | 22.799 |
-| ff | wcs | -40 C | 3.3 V | 4.527 | 15.522 |
-| ff | wcs | 27 C | 3.3 V | 4.408 | 15.356 |
-| ff | wcs | 125 C | 3.3 V | 4.333 | 15.251 |
-| ff | bcs | 125 C | 3.3 V | 5.659 | 20.190 |
+| process | passives | temperature | vdd | supply (mA) | gain (dB) | ripple (dB) | S11 (dB) | NF (dB) |
+|---|---|---|---|---|---|---|---|---|
+| ss | wcs | -40 C | 3.0 V | 4.867 | 22.58 | 0.84 | -16.40 | 1.54 |
+| ff | bcs | 125 C | 3.0 V | 5.552 | 19.64 | 0.21 | -16.60 | 3.47 |
+| ss | bcs | -40 C | 3.3 V | 6.267 | 23.68 | 0.49 | -22.45 | 1.41 |
+| ss | bcs | 27 C | 3.3 V | 6.188 | 22.23 | 0.32 | -19.08 | 2.08 |
+| ss | bcs | 125 C | 3.3 V | 6.196 | 19.85 | 0.13 | -15.85 | 3.35 |
+| ff | wcs | -40 C | 3.3 V | 4.468 | 22.53 | 0.85 | -15.34 | 1.57 |
+| ff | wcs | 27 C | 3.3 V | 4.374 | 20.97 | 0.78 | -15.68 | 2.35 |
+| ff | wcs | 125 C | 3.3 V | 4.316 | 18.42 | 0.69 | -15.08 | 3.86 |
+| ff | bcs | 125 C | 3.3 V | 5.643 | 19.78 | 0.19 | -16.47 | 3.46 |
 
-ss with bcs resistors draws 6.23 to 6.35 mA, over the 5.8 mA budget and over the 6 mA row. There the slow devices' higher Vgs and the low resistors both raise the CTAT current, and the PTAT current rises with the low resistors too. This is a listed miss (signoff/pending, zebwire:crossings): a reference whose process terms cancel better is needed, as the plan foresaw. rf and noise at the crossings wait for their benches.
+Gain, ripple and S11 hold at every crossing. ss with bcs resistors draws 6.19 to 6.27 mA, over the 5.8 mA budget and over the 6 mA row. There the slow devices' higher Vgs and the low resistors both raise the CTAT current, and the PTAT current rises with the low resistors too. ff with wcs at 125 C gives 3.86 dB of NF, the worst of any case, because the high resistors lower every bias current. Both are listed misses (signoff/pending, zebwire:crossings): a reference whose process terms cancel better is needed, as the plan foresaw.
 
 ## What is not met
 
-- nf, gain and p1db: no point of the sizing search met the held rows together (attempt 1 above). The chosen point's search figures miss the nf row by 0.22 dB at ss and 125 C (3.72 dB), the plan's 18.5 dB gain at ss and 125 C by 0.81 dB (17.69 dB, also under the 18 dB row) and compression at -20 dBm at ff and -40 C by 0.07 dB (1.07 dB). These figures are the search's, on its own decks. The rf, noise and p1db benches that signoff will run come next, and the rows stay in signoff/pending.
-- The Cex window is empty at the chosen current (0.91 pF needed, 0.62 pF allowed); the p1db figure stands in for the lower bound.
-- The supply current at the ss with bcs crossing is 6.35 mA at worst, over both the budget and the row.
+- nf: 3.70 dB at ss and 125 C and 3.54 dB at tt and 125 C on the schematic, after three recorded attempts (above). The row is pending as out of reach with its best figure.
+- The Cex window is empty at the chosen current (1.02 pF needed, 0.55 pF allowed); the p1db bench stands in for the lower bound, and P1dB holds by 0.24 dB at worst.
+- The output imbalance (stretch row imbalance_mc) is 4.8 to 5.0 dB over the mismatch samples, set by the tail's capacitance.
+- The supply current at the ss with bcs crossing is 6.27 mA at worst, over both the budget and the row, and NF at the ff with wcs crossing at 125 C is 3.86 dB.
 - The startup bench runs M1, M2 and the replica on the quasi-static model.
