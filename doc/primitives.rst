@@ -419,7 +419,7 @@ benches/mirror.sp feeds mirror_n 25 uA and mirror_p 50 uA (25 uA per input unit)
 output drain at its input drain's voltage and prints ratio_error_pct, the worst absolute error of
 an output current against its ratio. benches/pair.sp runs diffpair at a 200 uA tail with both
 drains at vdd, closes an ideal loop of 1e9 V/A from the drain current difference to the
-differential gate voltage, and prints offset_mv. benches/README.md gives their operating points
+differential gate voltage, and prints offset_mv. The benches' notes give their operating points
 and the tests that hold each figure to a second method (a DC sweep of the pair's input, and the
 mirror's output conductance with the drains 0.3 V apart).
 

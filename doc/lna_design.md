@@ -203,7 +203,7 @@ schematic/lna.point.json holds point 15 of the second run of attempt 2. It has M
 
 ## RF figures on the schematic
 
-`signoff run signoff/lna.toml` on the schematic (signoff 1.6c, 2026-12-24) runs the rf, noise and p1db benches at the nine points, and op and rf for 40 mismatch samples at tt. benches/README.md has every point's figures. The worst of each row:
+`signoff run signoff/lna.toml` on the schematic (signoff 1.6c, 2026-12-24) runs the rf, noise and p1db benches at the nine points, and op and rf for 40 mismatch samples at tt. The benches' notes give every point's figures. The worst of each row:
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
@@ -222,7 +222,7 @@ schematic/lna.point.json holds point 15 of the second run of attempt 2. It has M
 
 The greatest gain is 24.2 dB at ff and -40 C (the search's figure over the band), over the 22.5 dB top of the plan's window, and P1dB still holds there by 0.35 dB. The nf row is met at ff and 125 C (3.46 dB) and at every point at -40 and 27 C. `make stability` gives a least mu of 1.0149 (ss 125 C, 10 GHz) over the nine points.
 
-The imbalance of 4.6 to 5.4 dB at the nine points comes from the tail device's capacitance at the pair's common source. An ideal tail current in its place gives 0.23 dB (benches/README.md, rf.sp). A tail with less capacitance needs more headroom than the 0.54 V that the tail node has at tt 27 C, and that change is left for a later attempt on the stretch row.
+The imbalance of 4.6 to 5.4 dB at the nine points comes from the tail device's capacitance at the pair's common source. An ideal tail current in its place gives 0.23 dB (the benches' notes, rf.sp). A tail with less capacitance needs more headroom than the 0.54 V that the tail node has at tt 27 C, and that change is left for a later attempt on the stretch row.
 
 ## Operating point at the nine points
 
