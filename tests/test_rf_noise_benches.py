@@ -345,6 +345,7 @@ def test_noise_post_reads_its_own_raw_file(tmp_path):
     ("noise_garbled_number.raw", "cannot read a number"),
     ("noise_nan.raw", "not a finite number"),
     ("noise_short.raw", "values for"),
+    ("noise_long.raw", "values for"),
     ("noise_no_values.raw", "no Values section"),
     ("noise_count_wrong.raw", "listed against a count"),
     ("noise_point_numbered_wrong.raw", "is numbered"),

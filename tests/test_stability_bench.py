@@ -260,6 +260,7 @@ def garble(line, index, word):
     (garble(1, 0, "1.0e+06"), "runs from"),
     (garble(151, 0, "9.0e+09"), "runs from"),
     (garble(20, 0, "1.0e+06"), "out of order"),
+    (garble(21, 0, CLEAN.splitlines()[20].split()[0]), "out of order"),
 ])
 def test_data_fails_when_garbled(tmp_path, text, says):
     path = tmp_path / stability.DATA

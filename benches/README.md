@@ -233,6 +233,6 @@ tests/test_lna_benches.py runs op.sp at tt -40, 27 and 125 °C and tempco.sp at 
 
 tests/test_lna_benches.py also runs rf.sp at tt 27 °C on the schematic and holds vin_ratio to (Zin - Zboard)/Zin over every Zin that the printed S11 allows (DR4).
 
-tests/test_rf_noise_benches.py runs rf.sp and noise.sp on stand-ins for the LNA and holds them to a second method. Every rf figure must agree with nodal analysis of the same circuit within 1e-5, on two stand-ins tuned under and over the band, so that the least gain and the worst match fall at either end and the imbalance and phase error change sides. NF must agree with the hand sum of each resistor's noise at the circuit's temperature against the source at T0, on a case whose NF rises over the band and one whose NF falls. The post script must take the worst frequency in either order, fail generators that add up to 1.01 % more or less than the output noise and pass 0.99 %, and fail a missing vector, a raw file that is missing, garbled, short, miscounted or holds a nan, and unset or garbled settings. The rf, noise and p1db decks must end Rs at rfport with the DC block starting there (DR16), and carry the chosen point's Lg.
+tests/test_rf_noise_benches.py runs rf.sp and noise.sp on stand-ins for the LNA and holds them to a second method. Every rf figure must agree with nodal analysis of the same circuit within 1e-5, on two stand-ins tuned under and over the band, so that the least gain and the worst match fall at either end and the imbalance and phase error change sides. NF must agree with the hand sum of each resistor's noise at the circuit's temperature against the source at T0, on a case whose NF rises over the band and one whose NF falls. The post script must take the worst frequency in either order, fail generators that add up to 1.01 % more or less than the output noise and pass 0.99 %, and fail a missing vector, a raw file that is missing, garbled, short or long, miscounted or holds a nan, and unset or garbled settings. The rf, noise and p1db decks must end Rs at rfport with the DC block starting there (DR16), and carry the chosen point's Lg.
 
 tests/test_p1db_bench.py holds p1db.py to planted waveforms: the FFT's amplitude and phase against the planted tone with DC and harmonics, the compression and interpolation against hand values, the crossing just either side of the row and of 1 dB, the first crossing in a sweep that rises, falls and rises again, and every tolerance of the window, grid, source and end time just either side of its limit (0.0009 and 0.0011 of a period or a step, 0.24 and 0.26 dB). A missing or garbled sweep file, waveform, header, sample, power, tone or end time must fail. The deck runs on a stand-in whose output is tanh of its input, and its compression at every power must lie within 1 % of a quadrature of tanh over one period, and its ip1db_dbm within 0.1 dB. The deck's T/32 steps read about 0.4 % low there.
