@@ -45,6 +45,7 @@ def fake_kit(tmp_path):
 READ = {
     "layers": lambda kit: kit.layers,
     "rules": lambda kit: kit.rule("Cnt_b"),
+    "drc": lambda kit: kit.drc_rule("LU_b"),
     "itf": lambda kit: kit.itf,
     "lef": lambda kit: kit.current_densities,
     "process": lambda kit: kit.process,
@@ -92,6 +93,9 @@ REFUSED = [
     ("rules", "reader_json_overflow_scaled.json", 4, "rule Cnt_b: '1e306' is out of range"),
     ("rules", "reader_json_overflow_integer.json", 4, f"rule Cnt_b: '1{'0' * 400}' is out of range"),
     ("rules", "reader_json_integer_long.json", 4, f"rule Cnt_b: '{LONG}' is out of range"),
+    ("drc", "garbled_drc_json.json", 5, "not JSON"),
+    ("drc", "garbled_drc_json_twice.json", 5, "LU_b is given twice, with other values"),
+    ("drc", "garbled_drc_json_string.json", 4, "rule LU_b: '20..0' is not a number"),
 ]
 
 
@@ -158,6 +162,7 @@ def test_infinite_density_never_reaches_a_strap(fake_kit):
     [
         ("layers", lambda kit: kit.layer("Metal9"), "no layer Metal9.drawing"),
         ("rules", lambda kit: kit.rule("Cnt_z"), "no rule Cnt_z"),
+        ("drc", lambda kit: kit.drc_rule("LU_z"), "no rule LU_z"),
         ("itf", lambda kit: kit.sheet_resistance("Metal9"), "no CONDUCTOR Metal9"),
         ("itf", lambda kit: kit.via_resistance("Via9"), "no VIA Via9"),
     ],
@@ -167,6 +172,17 @@ def test_name_the_kit_lacks_is_refused(kit, key, read, reason):
         read(kit)
     assert error.value.path == kit.path(key)
     assert str(error.value) == f"{kit.path(key)}: {reason}"
+
+
+def test_drc_deck_without_its_table_is_refused(fake_kit):
+    shutil.copy(CASES / "garbled_drc_json_table.json", fake_kit / tech.FILES["drc"])
+    with pytest.raises(tech.KitError, match="no drc_rules table"):
+        tech.Tech(root=fake_kit).drc_rule("LU_b")
+
+
+def test_drc_rules_come_from_the_deck_not_the_pcells(kit):
+    assert kit.drc_rule("LU_b") == pytest.approx(20.0)  # JSON, drc_rules "LU_b": 20.0
+    assert kit.drc_rule("Mn_e_w") == pytest.approx(0.39)  # JSON, drc_rules "Mn_e_w": 0.39
 
 
 def test_missing_value_is_an_error_not_a_zero(fake_kit, kit):

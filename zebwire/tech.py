@@ -14,6 +14,7 @@ KIT = "ihp-sg13g2"
 FILES = {
     "layers": "libs.tech/klayout/tech/sg13g2.lyp",
     "rules": "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json",
+    "drc": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
     "itf": "libs.tech/parasitics/itf/sg13g2_typ.itf",
     "lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
     "process": "libs.doc/doc/SG13G2_os_process_spec.pdf",
@@ -183,35 +184,50 @@ class Tech:
     @cached_property
     def rules(self):
         """Rule values and device limits of the PCell library's technology file, numbers as Decimal."""
-        path = self.path("rules")
+        return self._json_table("rules", "techParams")
+
+    @cached_property
+    def drc_rules(self):
+        """Rule values of the kit's DRC rule deck, numbers as Decimal."""
+        return self._json_table("drc", "drc_rules")
+
+    def rule(self, key):
+        """A rule in um, or a device limit such as rfnmosHV_maxNG, as a number."""
+        return self._json_number("rules", self.rules, key)
+
+    def drc_rule(self, key):
+        """A rule of the DRC deck (such as M1_e_w or LU_b), in um."""
+        return self._json_number("drc", self.drc_rules, key)
+
+    def _json_table(self, file, table):
+        path = self.path(file)
         try:
             text = path.read_text()
         except FileNotFoundError:
             raise KitError(path, "kit file is missing") from None
-        # Read JSON numbers as Decimal and let rule() parse their text like a string rule, because
-        # float() turns a bare 1e999 into inf and int() refuses an integer of over 4300 digits.
+        # Read JSON numbers as Decimal and let _json_number() parse their text like a string rule,
+        # because float() turns a bare 1e999 into inf and int() refuses an integer of over 4300 digits.
         try:
             data = json.loads(
                 text,
-                object_pairs_hook=self._no_repeats,
+                object_pairs_hook=lambda pairs: self._no_repeats(file, pairs),
                 parse_float=Decimal,
                 parse_int=Decimal,
                 parse_constant=Decimal,
             )
         except json.JSONDecodeError as error:
             raise KitError(path, f"not JSON: {error.msg}", error.lineno) from None
-        params = data.get("techParams")
+        params = data.get(table) if isinstance(data, dict) else None
         if not isinstance(params, dict) or not params:
-            raise KitError(path, "no techParams table")
+            raise KitError(path, f"no {table} table")
         return params
 
-    def rule(self, key):
-        """A rule in um, or a device limit such as rfnmosHV_maxNG, as a number."""
-        path = self.path("rules")
-        if key not in self.rules:
+    def _json_number(self, file, table, key):
+        path = self.path(file)
+        if key not in table:
             raise KitError(path, f"no rule {key}")
-        value = self.rules[key]
-        line = self._json_line(key)
+        value = table[key]
+        line = self._json_line(file, key)
         if isinstance(value, Decimal):
             return _number(str(value), path, line, f"rule {key}")
         if not isinstance(value, str):
@@ -222,19 +238,19 @@ class Tech:
         scale = {"": 1.0, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}[match.group(2)]
         return _number(match.group(1), path, line, f"rule {key}", scale)
 
-    def _no_repeats(self, pairs):
+    def _no_repeats(self, file, pairs):
         """A JSON object whose keys are each given once, or twice with the same value."""
         table = {}
         for key, value in pairs:
             if key in table and table[key] != value:
-                path = self.path("rules")
+                path = self.path(file)
                 lines = [n for n, text in enumerate(_read_lines(path), 1) if f'"{key}"' in text]
                 raise KitError(path, f"{key} is given twice, with other values", lines[1] if len(lines) > 1 else None)
             table[key] = value
         return table
 
-    def _json_line(self, key):
-        for number, text in enumerate(_read_lines(self.path("rules")), 1):
+    def _json_line(self, file, key):
+        for number, text in enumerate(_read_lines(self.path(file)), 1):
             if f'"{key}"' in text:
                 return number
         return None
