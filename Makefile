@@ -3,15 +3,15 @@ export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
 
-CELLS := rfnmos_unit rfnmos_wide rfnmos_split input_pair spiral_ls spiral_ld mirror_n mirror_p diffpair
-ARRAYS := mirror_n mirror_p diffpair
+CELLS := rfnmos_unit rfnmos_wide rfnmos_split input_pair spiral_ls spiral_ld mirror_n mirror_p diffpair rppd_array cmim_array
+ARRAYS := mirror_n mirror_p diffpair rppd_array cmim_array
 SOURCES := $(wildcard zebwire/*.py zebwire/primitives/*.py)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 MODELS := build/models/inductor2.spice
 SCHEMATICS := build/schematic/lna.spice
 CONFIGS := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all check test guardring centroid startup stability signoff pending clean
+.PHONY: all check test guardring centroid latchup widemetal startup stability signoff pending clean
 
 all: $(LAYOUTS) $(MODELS) $(SCHEMATICS)
 
@@ -32,7 +32,7 @@ build/schematic/lna.spice: schematic/lna.point.json $(wildcard zebwire/sizing/*.
 # Each step runs even when an earlier one fails, so the pending list is always printed.
 check: all
 	@status=0; \
-	for step in test guardring centroid startup stability signoff; do $(MAKE) --no-print-directory $$step || status=1; done; \
+	for step in test guardring centroid latchup widemetal startup stability signoff; do $(MAKE) --no-print-directory $$step || status=1; done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
@@ -44,6 +44,12 @@ guardring: $(LAYOUTS)
 
 centroid: $(ARRAYS:%=build/gds/%.gds)
 	$(PYTHON) -m zebwire.checks.centroid $(foreach c,$(ARRAYS),build/gds/$(c).gds build/gds/$(c).json)
+
+latchup: $(LAYOUTS)
+	$(PYTHON) -m zebwire.checks.latchup $(foreach c,$(CELLS),build/gds/$(c).gds build/gds/$(c).json)
+
+widemetal: $(LAYOUTS)
+	$(PYTHON) -m zebwire.checks.widemetal $(foreach c,$(CELLS),build/gds/$(c).gds build/gds/$(c).json)
 
 startup:
 	$(PYTHON) benches/startup.py

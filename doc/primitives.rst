@@ -123,6 +123,19 @@ ring with its two rows of contacts, every point of input_pair's ring lies within
 contact (a bisection over the growth, run on the input_pair GDS that ``make`` builds at commit
 8085ec7, on 2026-12-23).
 
+With ``kind="ntap1"`` the same four-piece ring is drawn of ntap1 PCells on the well's net, at
+least 1 um wide so that its nBuLay passes NBL.a, and with ``net`` the strap's bottom side carries
+that net's pin. mirror_p puts its pmosHV array in such a ring on vdd, 1.74 um clear of the array
+(NBL.b plus NW.e), inside its ptap1 ring on vss, and one NWell covers the array and the ring.
+
+The record's ``rings`` lists the rings that a cell asks for, from the inside out (for example
+``["ntap1", "ptap1"]``). For an ntap1 ring the check judges n+ taps (Activ in NWell without pSD,
+as the kit's LVS deck derives ntap) around every pmos channel, the strap and the contacts as for
+ptap1, and it also fails where any of the ring's n+ Activ lies outside NWell. Each ring must lie
+inside the next one of the list. A resistor body (PolyRes) and a MIM plate count as channels that
+a ring must hold. The planted case mirror_p_well_ring_gap stops the well ring's left side 2 um
+short of its bottom side, and the check fails it.
+
 Its planted cases on input_pair are patches in tests/faults/: the ring removed, the left side
 stopped 2 um short of the bottom side, and the contacts of the left side taken out (a 73 um
 stretch). Each must fail, and the clean cell must pass. They run in the unit tests and as
@@ -192,10 +205,62 @@ cannot be read mean the check cannot run, which exits with 2 and is never a pass
 The tolerance is one database unit because one of N units moved by one slot shifts its device's
 centroid by only pitch/N. Dummies are part of the outline but are not judged themselves.
 
-``make check`` runs the check on mirror_n, mirror_p and diffpair. Its planted case is the fault
+``make check`` runs the check on mirror_n, mirror_p, diffpair, rppd_array and cmim_array. Its planted case is the fault
 mirror_n_off_centroid of signoff/primitives.toml, a patch in tests/faults/ that trades mirror_n's
 input unit with its west neighbour. The check fails it with the input device 3280 nm (one pitch)
 and the output device 820 nm off.
+
+passives
+--------
+
+``zebwire.primitives.passives`` draws arrays of unit resistors and unit capacitors. Both place
+their units on a grid with the mirror's point-symmetric pattern, so every resistor or capacitor of
+an array has its centroid at the grid's centre, and both refuse a set of unit counts of which more
+than one is odd.
+
+``rppd_array`` places one rppd PCell per unit, all of one w and l, in rows with a dummy at each
+end of every row. A resistor's units are joined in series, through its units in reading order
+(every other row runs east to west), or in parallel. Each head's Metal1 runs out across the
+Metal2 tracks above or below its row and joins its own track through two Via1 cuts. A net that
+has heads in more than one row, and every terminal, goes on to a Metal3 column at the west or
+east side. Tracks that do not overlap share a line. A dummy's heads are joined on Metal1 and run
+out on a Metal1 bar to the array's edge, where the test cell joins them to its ring, and every
+body's substrate terminal is the same tie net.
+
+``cmim_array`` places one cmim PCell per unit inside a ring of dummy units. Every unit of a
+capacitor joins its top plate through TopVia2 to a TopMetal2 track over its row and its bottom
+plate through Via4 to a Metal4 track under it. The tracks end on TopMetal1 (top) and Metal3
+(bottom) columns at the sides. The plates of each dummy reach 2.1 um past its outer edge, where
+TopVia1 cuts short them, and its bottom plate goes to the tie net. Up to two capacitors fit over a
+unit of 10 um, and a smaller unit is refused.
+
+The record lists every unit with its device, row, column, slot and body centre, and the centroid
+check judges both arrays. For the check a resistor's body (PolyRes) or a MIM plate stands for the
+unit's channel.
+
+Latch-up and wide-metal checks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's DRC deck is weaker than two rules of the SG13G2 layout rules, so ``make check`` runs
+our own scripts for them on every cell that we build. Both read their values from the kit's DRC
+rule deck and exit with 2 (cannot run) on a missing or garbled layout or record.
+
+- ``zebwire.checks.latchup`` measures LU.b (section 7.2, Latch-up) as written. Every part of
+  every N+ Activ area in PWell must lie within 20 um of a substrate tie, which is p+ Activ in
+  PWell that holds a contact. The kit's deck flags only an N+ area that no grown tie touches, so
+  a 50 um strip with a tie at one end passes there and fails here. The farthest point of each
+  area is found exactly by a branch and bound over triangles of the area, and a failure names the
+  area, the part of it past the limit, and the farthest point with its distance. The channel
+  counts as part of the N+ area.
+- ``zebwire.checks.widemetal`` measures M1.e, M1.f, Mn.e and Mn.f on Metal2 to Metal5, and
+  TM2.bR outside IND (sections 5.16, 5.17 and 5.25). It fails every pair of facing edges closer
+  than the rule's space where the edge of a line wider than the rule's width runs beside the
+  other for more than the rule's run, wide beside wide and the two sides of a notch included.
+  The kit's deck passes two wide Metal1 lines (1.0 um each, 5 um run) 0.21 um apart, and a notch
+  of one polygon, and we fail both.
+
+The cases of both scripts are GDS2 text files in tests/cases/latchup and tests/cases/widemetal,
+written by the scripts beside them, with a case just inside and one just past every bound.
 
 spiral
 ------
@@ -395,21 +460,42 @@ Test cells
      - 344.9
    * - mirror_p
      - a 1:1:2 mirror of pmosHV units of 4 by 2 um placed as 2:2:4 units in two rows with four
-       dummies, rated 0.4 mA, in a ptap1 ring
-     - in, out1 and out2 on Metal3 columns, vdd on the west source column, vss on the ring
-     - 665.2
+       dummies, rated 0.4 mA, in an ntap1 ring inside a ptap1 ring
+     - in, out1 and out2 on Metal3 columns, vdd on the west source column and the ntap1 ring,
+       vss on the ptap1 ring
+     - 1015.3
    * - diffpair
      - two nmosHV devices of eight units of 4 by 1 um in two rows (ABBAABBA over BAABBAAB) with
        four dummies, rated 0.4 mA, in a ptap1 ring
      - ga and da on the west, gb and db on the east, s on the west source column, vss on the ring
      - 620.7
+   * - rppd_array
+     - rppd resistors RA (six units in series) and RB (two in series) of 1 by 5 um units for 3:1,
+       interleaved in two rows with four dummies, in a ptap1 ring
+     - a1, b1 on the west and a2, b2 on the east, on Metal3 columns, vss on the ring
+     - 575.0
+   * - cmim_array
+     - cmim capacitors CA (two units) and CB (four units) of 10 by 10 um for 1:2, in two rows
+       (B A B over B A B) inside a ring of 14 dummies
+     - ta, tb on TopMetal1 columns at the west, ba, bb and vss on Metal3 columns at the east
+     - 4325.5
 
 The areas and the wiring (input_pair 405.8 fF and 541 resistors, rfnmos_unit 21.0 fF and 42
 resistors, with ``parasitics = "rc"``) are from ``signoff run signoff/primitives.toml`` (signoff
 1.6c, 2026-12-23), and the spirals' areas from the same command on 2026-12-24. The same command
 on 2026-12-24 gave the areas of the mirrors and the pair, and their wiring of 18.57 fF
 (mirror_n), 42.96 fF (mirror_p) and 65.48 fF (diffpair). All three pass drc, lvs and pex, and
-the guard-ring and centroid checks pass on all three. Before the row's pSD box was added, the
+the guard-ring and centroid checks pass on all three. The same command on 2026-12-24 gave the
+areas of mirror_p in its two rings, rppd_array and cmim_array, and all three pass drc, lvs and
+pex. On Magic's extracted netlists at tt, benches/passives.sp gives RA 8216.5 ohm and RB 2757.5
+ohm (1.1 and 1.8 % over the hand values of 8127.5 and 2709.2 ohm from the drawn squares, the
+ratio 0.68 % over 3) and CA 313.8 fF and CB 622.4 fF (3.5 and 2.6 % over 303.2 and 606.4 fF,
+the ratio 0.83 % under 2), from ``signoff sim`` with a scratch configuration of the two cells
+(signoff 1.6c, 2026-12-24). The extra is the wiring. The hand values follow the kit's models: an
+rppd unit is 260 ohm per square over w plus twice 0.006 um, plus 35 ohm um over w at each head,
+and a cmim unit is 1.5 fF/um2 of area plus 0.04 fF/um of perimeter. tests/test_passives.py holds
+one unit to the model within 0.02 %, the schematics to the hand values within 0.1 %, and the
+extracted arrays between the hand value and 5 % over it. Before the row's pSD box was added, the
 kit's deck failed mirror_p on pSD.b, because neighbouring units' own pSD lay 0.24 um apart. M1 is the plan's starting size and will be resized by the sizing code.
 
 Mirror and pair benches

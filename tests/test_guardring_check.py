@@ -21,6 +21,8 @@ HOLE = (-1.0, -1.0, 4.0, 3.0)      # the outer ring's hole, 1 um clear of both c
 WIDTH = 0.5                        # of the ring's diffusion and Metal1
 PSD_OVER = 0.1                     # pSD past the ring's diffusion, outwards
 CONTACT = 0.16                     # Cnt_a
+NW_OVER = 0.3                      # NWell past a well ring's diffusion, both ways
+OUTSIDE = (-3.0, -3.0, 6.0, 5.0)   # the substrate ring's hole around a well ring on HOLE
 
 
 @pytest.fixture(scope="module")
@@ -101,6 +103,24 @@ class Drawing:
             placed = region(self.layout, *ring_contacts(hole, width, pitch))
             placed = placed.not_interacting(region(self.layout, *bare)) if bare else placed
             self.put("Cont", placed + region(self.layout, *extra_contacts), cell)
+
+    def pmos(self, box, cell=None):
+        """A pmos channel: a channel under pSD."""
+        self.channel(box, cell)
+        left, bottom, right, top = box
+        self.put("pSD", region(self.layout, (left - PSD_OVER, bottom - PSD_OVER, right + PSD_OVER, top + PSD_OVER)), cell)
+
+    def well_ring(self, hole=HOLE, width=WIDTH, nwell="box", nwell_cut=(), **given):
+        """An ntap ring: a ring without pSD, in NWell that is one box over the ring and all it holds,
+        or a frame under the ring alone, with the nwell_cut boxes taken out."""
+        self.ring(hole, width, psd=False, **given)
+        left, bottom, right, top = hole
+        grown = width + NW_OVER
+        well = region(self.layout, (left - grown, bottom - grown, right + grown, top + grown))
+        if nwell == "frame":
+            well -= region(self.layout, (left + NW_OVER, bottom + NW_OVER, right - NW_OVER, top - NW_OVER))
+        if nwell is not None:
+            self.put("NWell", well - region(self.layout, *nwell_cut))
 
     def check(self, given=None):
         return guardring.check(self.layout, self.top, given or record(), self.tech)
@@ -403,6 +423,232 @@ def test_nwell_across_one_side_opens_the_ring(tech):
     assert failing(drawing.check(), "tap")
 
 
+# NTAP1 WELL RINGS, around pmos channels and inside a ptap1 ring
+WELL_BOX = (-1.8, -1.8, 4.8, 3.8)      # the NWell of a well ring on HOLE, over all it holds
+
+
+def well_record(rings=("ntap1", "ptap1")):
+    given = record("guardring_well_pair.json")
+    given["rings"] = list(rings)
+    return given
+
+
+def well_drawing(tech, well=True, substrate=True, **given):
+    """Two pmos channels in a well ring on HOLE, in a substrate ring on OUTSIDE."""
+    drawing = Drawing(tech)
+    drawing.pmos(FIRST)
+    drawing.pmos(SECOND)
+    if well:
+        drawing.well_ring(**given)
+    else:
+        drawing.put("NWell", region(drawing.layout, WELL_BOX))
+    if substrate:
+        drawing.ring(hole=OUTSIDE)
+    return drawing
+
+
+def lines_of(failures, start):
+    """The failures that begin with start after the cell's name; every failure names the cell."""
+    assert failures, "the check passed"
+    assert all(line.startswith(f"guardring: {CELL}: ") for line in failures), failures
+    return [line for line in failures if line.startswith(f"guardring: {CELL}: {start}")]
+
+
+WELL_OPEN = "ntap1 ring not closed around all 2 pmos channels: "
+N_TAP = "n+ tap (Activ in NWell, without pSD)"
+
+
+def test_clean_well_ring_passes(tech):
+    assert well_drawing(tech).check(well_record()) == []
+
+
+def test_well_ring_alone_passes(tech):
+    assert well_drawing(tech, substrate=False).check(well_record(["ntap1"])) == []
+
+
+def test_well_ring_removed_fails(tech):
+    failures = well_drawing(tech, well=False).check(well_record())
+    assert failures == [f"guardring: {CELL}: {WELL_OPEN}the cell has no {N_TAP}"]
+
+
+def test_substrate_ring_removed_from_a_well_cell_fails(tech):
+    failures = well_drawing(tech, substrate=False).check(well_record())
+    assert failing(failures, "tap") and len(failures) == 1
+
+
+def test_gap_in_the_n_ring_fails(tech):
+    failures = well_drawing(tech, diffusion_gap=(1.4, 2.9, 1.6, 3.6)).check(well_record())
+    assert failures == [f"guardring: {CELL}: {WELL_OPEN}no {N_TAP} polygon has a hole that holds a device channel"]
+
+
+def test_gap_in_the_well_only_fails(tech):
+    failures = well_drawing(tech, nwell_cut=[(1.4, 2.5, 1.6, 4.0)]).check(well_record())
+    assert len(failures) == 2, failures
+    assert lines_of(failures, WELL_OPEN)
+    assert lines_of(failures, "ntap1 NWell not closed under the ring: ") == [
+        f"guardring: {CELL}: ntap1 NWell not closed under the ring: 0.100 um2 of its n+ Activ lies outside "
+        "NWell, near (1.500, 3.250)"]
+
+
+def test_well_pulled_back_from_part_of_the_ring_fails(tech):
+    # the ring's top side keeps 0.3 um of its 0.5 um in NWell for 1 um, so its n+ taps still close
+    failures = well_drawing(tech, nwell_cut=[(1.0, 3.3, 2.0, 4.0)]).check(well_record())
+    assert failures == [f"guardring: {CELL}: ntap1 NWell not closed under the ring: 0.200 um2 of its n+ Activ "
+                        "lies outside NWell, near (1.500, 3.400)"]
+
+
+@pytest.mark.parametrize("cuts, near", [
+    ([(0.0, 3.3, 0.2, 4.0), (2.0, 3.3, 2.6, 4.0)], 2.3),
+    ([(0.0, 3.3, 0.6, 4.0), (2.4, 3.3, 2.6, 4.0)], 0.3),
+], ids=["larger on the right", "larger on the left"])
+def test_well_failure_is_placed_at_the_largest_piece(tech, cuts, near):
+    [line] = well_drawing(tech, nwell_cut=cuts).check(well_record())
+    assert line.endswith(f"0.160 um2 of its n+ Activ lies outside NWell, near ({near:.3f}, 3.400)"), line
+
+
+@pytest.mark.parametrize("layer", [("pSD", "drawing"), ("nSD", "block")])
+def test_n_ring_under_an_implant_that_makes_it_no_n_tap_fails(tech, layer):
+    drawing = well_drawing(tech)
+    cover = frame(drawing.layout, HOLE, WIDTH + PSD_OVER)
+    drawing.top.shapes(drawing.layout.layer(*tech.layer(*layer))).insert(cover)
+    assert drawing.check(well_record()) == [f"guardring: {CELL}: {WELL_OPEN}the cell has no {N_TAP}"]
+
+
+@pytest.mark.parametrize("layer", [("GatPoly", "drawing"), ("Recog", "diode")])
+def test_layer_across_the_n_ring_opens_it(tech, layer):
+    drawing = well_drawing(tech)
+    drawing.top.shapes(drawing.layout.layer(*tech.layer(*layer))).insert(region(drawing.layout, (1.4, 2.9, 1.6, 3.6)))
+    failures = drawing.check(well_record())
+    assert failures == [f"guardring: {CELL}: {WELL_OPEN}no {N_TAP} polygon has a hole that holds a device channel"]
+
+
+def test_nmos_outside_the_well_ring_and_inside_the_substrate_ring_passes(tech):
+    drawing = well_drawing(tech)
+    drawing.channel((5.2, 0.0, 5.5, 2.0))
+    assert drawing.check(well_record()) == []
+
+
+def test_gap_in_the_well_strap_fails(tech):
+    failures = well_drawing(tech, metal_gap=(-1.6, 0.9, -0.9, 1.1)).check(well_record())
+    assert lines_of(failures, "ntap1 Metal1 ring not closed around all 2 pmos channels: no Metal1 over the "
+                    "closed ntap1 ring polygon has a hole")
+    assert not lines_of(failures, WELL_OPEN)
+
+
+def test_well_ring_without_contacts_fails(tech):
+    failures = well_drawing(tech, contacts=False).check(well_record())
+    assert failures == [f"guardring: {CELL}: ntap1 ring has no contact to its Metal1 strap"]
+
+
+def well_gap_drawing(tech, gaps):
+    """The clean well cell whose well ring has bare stretches on its top side, each (start, length)."""
+    y0, y1 = HOLE[3], HOLE[3] + WIDTH
+    bare = [(start - CONTACT, y0, start + length + CONTACT, y1) for start, length in gaps]
+    flanks = [box for start, length in gaps for box in top_side_gap(HOLE, WIDTH, start, length)]
+    return well_drawing(tech, bare=bare, extra_contacts=flanks)
+
+
+def test_bare_well_stretch_at_the_bound_passes(tech):
+    assert well_gap_drawing(tech, [(0.5, guardring.contact_bound(tech))]).check(well_record()) == []
+
+
+def test_bare_well_stretch_just_past_the_bound_fails(tech):
+    bound = guardring.contact_bound(tech)
+    failures = well_gap_drawing(tech, [(0.5, bound + 0.001)]).check(well_record())
+    assert len(failures) == 1, failures
+    assert failures[0].startswith(f"guardring: {CELL}: ntap1 ring has 1 stretch(es) without contacts longer "
+                                  f"than {bound:g} um")
+    assert f"at least {bound + 0.001:.3f} um" in failures[0]
+
+
+@pytest.mark.parametrize("gaps", [[(-0.8, 1.0), (0.6, 2.0)], [(-0.8, 2.0), (1.6, 1.0)]],
+                         ids=["longer on the right", "longer on the left"])
+def test_longest_of_two_well_stretches_is_reported(tech, gaps):
+    [line] = well_gap_drawing(tech, gaps).check(well_record())
+    assert line.startswith(f"guardring: {CELL}: ntap1 ring has 2 stretch(es)")
+    assert "at least 2.000 um" in line
+
+
+def outside_in(tech):
+    """The well ring outside the substrate ring: the pmos channels in their own NWell box, the
+    substrate ring on HOLE around them, and the well ring on OUTSIDE in an NWell frame."""
+    drawing = Drawing(tech)
+    drawing.pmos(FIRST)
+    drawing.pmos(SECOND)
+    drawing.put("NWell", region(drawing.layout, (-0.5, -0.5, 3.5, 2.5)))
+    drawing.ring()
+    drawing.well_ring(hole=OUTSIDE, nwell="frame")
+    return drawing
+
+
+def test_well_ring_outside_the_substrate_ring_fails(tech):
+    failures = outside_in(tech).check(well_record())
+    assert failures == [f"guardring: {CELL}: ntap1 ring is not inside the ptap1 ring"]
+
+
+def test_rings_are_nested_in_the_order_given(tech):
+    assert outside_in(tech).check(well_record(["ptap1", "ntap1"])) == []
+    failures = well_drawing(tech).check(well_record(["ptap1", "ntap1"]))
+    assert failures == [f"guardring: {CELL}: ptap1 ring is not inside the ntap1 ring"]
+
+
+@pytest.mark.parametrize("drawn_first", ["pair ring", "lone ring"])
+@pytest.mark.parametrize("pair_side", ["left", "right"])
+def test_best_well_hole_counts_the_fullest_ring(tech, drawn_first, pair_side):
+    drawing = Drawing(tech)
+    if pair_side == "left":
+        channels, pair_hole, lone_hole = [FIRST, SECOND, THIRD], APART, ALONE
+    else:
+        mirrored = lambda box: (7.0 - box[2], box[1], 7.0 - box[0], box[3])    # noqa: E731
+        channels = [mirrored(box) for box in (FIRST, SECOND, THIRD)]
+        pair_hole, lone_hole = mirrored(APART), mirrored(ALONE)
+    for box in channels:
+        drawing.pmos(box)
+    drawing.put("NWell", region(drawing.layout, (-2.0, -2.0, 9.0, 4.0)))
+    holes = [pair_hole, lone_hole] if drawn_first == "pair ring" else [lone_hole, pair_hole]
+    for hole in holes:
+        drawing.well_ring(hole=hole, width=0.4, nwell=None)
+    failures = drawing.check(well_record(["ntap1"]))
+    assert failures == [f"guardring: {CELL}: ntap1 ring not closed around all 3 pmos channels: the best {N_TAP} "
+                        "hole holds 2 of them"]
+
+
+def test_well_ring_without_pmos_cannot_run(tech):
+    with pytest.raises(guardring.CannotRun, match="an ntap1 ring is asked but the cell has no pmos channel"):
+        clean(tech).check(well_record())
+
+
+GARBLED_RINGS = [
+    ("ptap1", "'rings' is 'ptap1', not a list of ring kinds"),
+    (True, "'rings' is True, not a list"),
+    (None, "'rings' is None, not a list"),
+    ({"ptap1": True}, "not a list"),
+    (["nwell"], "ring kind 'nwell' is none of ptap1, ntap1"),
+    (["ptap"], "ring kind 'ptap' is none of"),
+    (["ntap1", "PTAP1"], "ring kind 'PTAP1' is none of"),
+    ([["ptap1"]], r"ring kind \['ptap1'\] is none of"),
+    ([True], "ring kind True is none of"),
+    (["ptap1", "ptap1"], "ring kind ptap1 is given 2 times"),
+    (["ntap1", "ptap1", "ntap1"], "ring kind ntap1 is given 2 times"),
+]
+
+
+@pytest.mark.parametrize("rings, words", GARBLED_RINGS, ids=lambda value: repr(value)[:30])
+def test_garbled_rings_cannot_run(tech, rings, words):
+    given = well_record()
+    given["rings"] = rings
+    with pytest.raises(guardring.CannotRun, match=words):
+        well_drawing(tech).check(given)
+
+
+def test_record_with_the_old_ring_key_cannot_run(tech):
+    given = well_record()
+    del given["rings"]
+    given["ring"] = True
+    with pytest.raises(guardring.CannotRun, match="no key 'rings'"):
+        well_drawing(tech).check(given)
+
+
 # THE API
 def test_no_ring_asked_passes_without_a_ring(tech):
     drawing = Drawing(tech)
@@ -417,8 +663,8 @@ def test_no_channel_cannot_run(tech):
         drawing.check()
 
 
-def test_record_without_ring_key_cannot_run(tech):
-    with pytest.raises(guardring.CannotRun, match="'ring'"):
+def test_record_without_rings_key_cannot_run(tech):
+    with pytest.raises(guardring.CannotRun, match="no key 'rings'"):
         clean(tech).check(record("guardring_no_ring_key.json"))
 
 
@@ -456,7 +702,7 @@ def test_spiral_record_needs_no_mos_sizes(tech):
     ("guardring_spiral_without_d.json", "device L1 has no number 'd'"),
     ("guardring_spiral_turns_text.json", "device L1 has no number 'nr_r'"),
     ("guardring_spiral_mos_sizes.json", "device L1 has no number 'w'"),
-    ("guardring_device_unknown_pcell.json", "device R1 is a rppd, which the check does not know"),
+    ("guardring_device_unknown_pcell.json", "device R1 is a rhigh, which the check does not know"),
 ])
 def test_spiral_record_that_cannot_be_judged_cannot_run(tech, case, words):
     with pytest.raises(guardring.CannotRun, match=words):
@@ -552,7 +798,7 @@ def test_cli_unreadable_gds_cannot_run(tmp_path):
 @pytest.mark.parametrize("case", [
     "guardring_garbled.json",
     "guardring_no_ring_key.json",
-    "guardring_ring_not_bool.json",
+    "guardring_rings_not_list.json",
     "guardring_no_devices_key.json",
     "guardring_unknown_cell.json",
     "guardring_ring_around_nothing.json",
@@ -566,6 +812,27 @@ def test_cli_bad_record_cannot_run(clean_gds, case):
     code, lines, _ = run(clean_gds, CASES / case)
     assert code == 2
     assert len(lines) == 1 and "cannot run" in lines[0]
+
+
+def test_cli_well_ring(tech, tmp_path):
+    clean_gds = well_drawing(tech).write(tmp_path / "well.gds")
+    open_gds = well_drawing(tech, diffusion_gap=(1.4, 2.9, 1.6, 3.6)).write(tmp_path / "open.gds")
+    case = CASES / "guardring_well_pair.json"
+    code, lines, _ = run(clean_gds, case)
+    assert (code, lines) == (0, ["guardring: pair: pass"])
+    code, lines, _ = run(open_gds, case)
+    assert code == 1 and len(lines) == 1 and lines[0].startswith(f"guardring: pair: {WELL_OPEN}")
+
+
+@pytest.mark.parametrize("rings", [rings for rings, _ in GARBLED_RINGS], ids=lambda value: repr(value)[:30])
+def test_cli_garbled_rings_cannot_run(tech, tmp_path, rings):
+    gds = well_drawing(tech).write(tmp_path / "well.gds")
+    given = well_record()
+    given["rings"] = rings
+    case = tmp_path / "garbled.json"
+    case.write_text(json.dumps(given))
+    code, lines, _ = run(gds, case)
+    assert code == 2 and len(lines) == 1 and "cannot run" in lines[0]
 
 
 def test_cli_spiral_record_passes_without_a_ring(tech, tmp_path):

@@ -1,14 +1,18 @@
 import json
+import shutil
 import subprocess
 import sys
 from fractions import Fraction
 
 import pytest
 
-from conftest import ROOT, run_klayout
+from conftest import ROOT, klayout_environment, private_tmpdir, run_klayout
+from zebwire.checks.common import flat
+from zebwire.checks.guardring import best_hole, db
 from zebwire.primitives import diffpair as pair_module
 from zebwire.primitives.mirror import choose_rows, pattern, units_for
 from zebwire.primitives.unitarray import ArrayError
+from zebwire.tech import Tech
 
 ONE_OUTPUT = [(1, k) for k in range(1, 9)]
 TWO_OUTPUTS = [(1, a, b) for a in range(1, 9) for b in range(1, 9)]
@@ -115,7 +119,7 @@ out = {"written": [], "refused": {}, "tracks": {}}
 
 
 def write(layout, cell, built):
-    record = {"cell": cell.name, "ring": False, "devices": built["devices"], "arrays": [built["array"]]}
+    record = {"cell": cell.name, "rings": [], "devices": built["devices"], "arrays": [built["array"]]}
     layout.write(str(folder / f"{cell.name}.gds"))
     (folder / f"{cell.name}.json").write_text(json.dumps(record))
     out["written"].append(cell.name)
@@ -285,3 +289,122 @@ def test_current_just_inside_the_via_and_the_stripe_is_drawn(drawn):
     _, out = drawn
     assert "via_inside" not in out["refused"]
     assert "stripe_inside" not in out["refused"]
+
+
+# MIRROR_P IN ITS WELL RING
+FAULTS = ROOT / "tests" / "faults"
+WELL_GAP = ("guardring: mirror_p: ntap1 ring not closed around all 12 pmos channels: no n+ tap (Activ in NWell, "
+            "without pSD) polygon has a hole that holds a device channel")
+
+
+def build_and_check(folder, cells, patch=None):
+    """Draw cells from a copy of the library, with a planted fault if given, and run the guard-ring check."""
+    shutil.copytree(ROOT / "zebwire", folder / "zebwire", ignore=shutil.ignore_patterns("__pycache__"))
+    if patch is not None:
+        applied = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(patch)], capture_output=True, text=True)
+        assert applied.returncode == 0, applied.stdout + applied.stderr
+    environment = private_tmpdir(klayout_environment(), folder)
+    environment["PYTHONPATH"] = str(folder)
+    built = subprocess.run(
+        ["klayout", "-zz", "-r", str(folder / "zebwire" / "build.py"), "-rd", f"cells={','.join(cells)}",
+         "-rd", f"out={folder / 'gds'}"],
+        cwd=folder, env=environment, capture_output=True, text=True, timeout=600,
+    )
+    assert built.returncode == 0, built.stdout + built.stderr
+    pairs = [str(folder / "gds" / f"{cell}.{suffix}") for cell in cells for suffix in ("gds", "json")]
+    checked = subprocess.run([sys.executable, "-m", "zebwire.checks.guardring", *pairs], cwd=folder, env=environment,
+                             capture_output=True, text=True, timeout=600)
+    records = {cell: json.loads((folder / "gds" / f"{cell}.json").read_text()) for cell in cells}
+    return checked, records
+
+
+@pytest.fixture(scope="module")
+def mirrors(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mirrors")
+    checked, records = build_and_check(folder, ["mirror_p", "mirror_n"])
+    return folder, checked, records
+
+
+def test_mirrors_ask_for_their_rings_and_pass(mirrors):
+    _, checked, records = mirrors
+    assert records["mirror_p"]["rings"] == ["ntap1", "ptap1"]
+    assert records["mirror_n"]["rings"] == ["ptap1"]
+    assert checked.returncode == 0, checked.stdout + checked.stderr
+    assert checked.stdout.splitlines() == ["guardring: mirror_p: pass", "guardring: mirror_n: pass"]
+
+
+def test_mirror_p_well_ring_is_one_well_with_the_array_and_strapped_to_its_rails(mirrors):
+    folder, _, _ = mirrors
+    tech = Tech()
+    layout = db.Layout()
+    layout.read(str(folder / "gds" / "mirror_p.gds"))
+    cell = layout.cell("mirror_p")
+    shapes = {name: flat(layout, cell, tech, name) for name in ("Activ", "GatPoly", "pSD", "NWell", "Metal1")}
+    nwell = shapes["NWell"]
+    n_taps = ((shapes["Activ"] - shapes["pSD"] - shapes["GatPoly"]) & nwell).merged()
+    pmos = (shapes["Activ"] & shapes["GatPoly"] & shapes["pSD"]).merged()
+    ring, held = best_hole(n_taps, pmos)
+    assert ring is not None and held == 12
+    assert nwell.count() == 1
+    assert (db.Region(ring) - nwell).is_empty() and (pmos - nwell).is_empty()
+
+    # the kit's deck does not flag the same-net space of the nBuLay under the ring and the rails
+    nbulay = flat(layout, cell, tech, "nBuLay")
+    assert nbulay.count() == 3
+    assert nbulay.space_check(round(tech.drc_rule("NBL_b") / layout.dbu)).is_empty()
+
+    # the rails are the n+ taps inside the ring, and the ring's own Metal1 runs on to each of them
+    rails = n_taps.not_interacting(db.Region(ring))
+    assert rails.count() == 2
+    strap = shapes["Metal1"].merged().interacting(db.Region(ring))
+    assert strap.count() == 1
+    assert rails.interacting(strap).count() == 2
+    labels = layout.layer(*tech.layer("Metal1", "pin"))
+    on_strap = [shape.text.string for shape in cell.shapes(labels).each()
+                if shape.is_text() and strap.interacting(db.Region(db.Box(shape.text.x - 1, shape.text.y - 1,
+                                                                             shape.text.x + 1, shape.text.y + 1))).count()]
+    assert on_strap == ["vdd"]
+
+
+def test_planted_well_ring_gap_fails(tmp_path):
+    patch = FAULTS / "mirror_p_well_ring_gap.patch"
+    assert patch.read_text().startswith("# deliberate test bug")
+    checked, _ = build_and_check(tmp_path, ["mirror_p"], patch)
+    assert checked.returncode == 1, checked.stdout + checked.stderr
+    assert checked.stdout.splitlines() == [WELL_GAP]
+
+
+RING_WIDTHS = r"""
+import json
+from zebwire import pcell
+from zebwire.primitives.guardring import guardring
+from zebwire.geometry import Box
+from zebwire.tech import Tech
+
+out = {}
+for key, kind, width in (("ntap1_under", "ntap1", 0.995), ("ntap1_least", "ntap1", 1.0),
+                         ("ptap1_under", "ptap1", 0.775), ("ptap1_least", "ptap1", 0.78),
+                         ("unknown", "ntap", None)):
+    layout = pcell.new_layout()
+    cell = layout.create_cell("ring")
+    try:
+        net = "vdd" if kind == "ntap1" else "vss"
+        outer = guardring(layout, cell, Box(0.0, 0.0, 10.0, 10.0), width=width, kind=kind, net=net)
+        out[key] = {"outer": [outer.left, outer.bottom, outer.right, outer.top]}
+    except ValueError as error:
+        out[key] = {"refused": str(error)}
+    if "outer" in out[key]:
+        pins = layout.layer(*Tech().layer("Metal1", "pin"))
+        out[key]["labels"] = [[shape.text.string, shape.text.x * layout.dbu, shape.text.y * layout.dbu]
+                              for shape in cell.shapes(pins).each() if shape.is_text()]
+print(json.dumps(out))
+"""
+
+
+def test_ring_width_limits_and_kinds(klayout):
+    out = klayout(RING_WIDTHS)
+    assert out["ntap1_under"] == {"refused": "guard ring width 0.995 um is under the ntap1 minimum of 1 um"}
+    assert out["ntap1_least"] == {"outer": [-1.0, -1.0, 11.0, 11.0], "labels": [["vdd", 5.0, -0.5]]}
+    assert out["ptap1_under"] == {"refused": "guard ring width 0.775 um is under the ptap1 minimum of 0.78 um"}
+    assert out["ptap1_least"] == {"outer": [-0.78, -0.78, 10.78, 10.78], "labels": [["vss", 5.0, -0.39]]}
+    assert out["unknown"] == {"refused": "guard ring kind 'ntap' is neither ptap1 nor ntap1"}

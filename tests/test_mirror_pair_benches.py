@@ -55,8 +55,11 @@ def number(text):
         return math.nan
 
 
-def simulate(folder, deck, schematics, section="mos_tt", seed=1, extra=""):
-    """Run a bench as signoff does: its title, our model header, the schematics, then the deck's body."""
+def simulate(folder, deck, schematics, section="mos_tt", seed=1, extra="", libraries=None):
+    """Run a bench as signoff does: its title, our model header, the schematics, then the deck's body.
+
+    libraries lists (corner file, section) pairs of the kit's models, by default cornerMOShv.lib at section.
+    """
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     folder = Path(folder)
@@ -70,7 +73,7 @@ def simulate(folder, deck, schematics, section="mos_tt", seed=1, extra=""):
     title, *body = deck.split("\n")
     body = [line for line in body if line.strip().lower() != ".end"]
     header = [
-        f".lib {kit_folder() / 'models' / 'cornerMOShv.lib'} {section}",
+        *(f".lib {kit_folder() / 'models' / name} {part}" for name, part in libraries or [("cornerMOShv.lib", section)]),
         f".option seed={seed}",
         ".temp 27",
         *(f'.include "{path}"' for path in schematics),

@@ -76,7 +76,7 @@ def test_record_against_the_drawn_fingers(klayout):
     assert split_cell["shapes"] == [[2.0, 0.5]]
 
     pair = found["input_pair"]
-    assert pair["record"]["ring"] is True
+    assert pair["record"]["rings"] == ["ptap1"]
     fingers = 0
     for device in pair["record"]["devices"]:
         assert sum(i["ng"] for i in device["instances"]) == device["ng"]

@@ -428,7 +428,7 @@ def test_just_under_smin_is_drawn_clean(found):
 )
 def test_cell_record(found, name, sizes):
     record = found["cells"][name]["record"]
-    assert record["cell"] == name and record["ring"] is False
+    assert record["cell"] == name and record["rings"] == []
     [device] = record["devices"]
     assert (device["pcell"], device["model"]) == ("inductor2", "inductor2")
     assert (device["w"], device["s"], device["d"], device["nr_r"]) == sizes

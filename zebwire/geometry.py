@@ -110,6 +110,9 @@ class Drawing:
             return self.tech.rule("V1_a"), self.tech.rule("V1_b1")
         if via in ("Via2", "Via3", "Via4"):
             return self.tech.rule("Vn_a"), self.tech.rule("Vn_b1")
+        if via in ("TopVia1", "TopVia2"):
+            key = "TV1" if via == "TopVia1" else "TV2"
+            return self.tech.rule(f"{key}_a"), self.tech.rule(f"{key}_b")
         raise ValueError(f"no via rules for {via}")
 
 

@@ -15,7 +15,7 @@ instances = {"M0": [], "M1": [], "DUMMY": []}
 for column, letter in enumerate("DBBABBD"):
     instances[names[letter]].append(
         {"w": 1.0, "l": 0.5, "ng": 1, "row": 0, "column": column, "centre": [ORIGIN + column * PITCH, ORIGIN]})
-lines = ['{"cell": "mirror_n", "ring": true, "devices": [']
+lines = ['{"cell": "mirror_n", "rings": ["ptap1"], "devices": [']
 devices = []
 for name in ("M0", "M1", "DUMMY"):
     device = {"name": name, "pcell": "nmosHV", "model": "sg13_hv_nmos", "w": 1.0, "l": 0.5,

@@ -232,12 +232,18 @@ def check(layout, cell, record, tech=None):
         tech = tech or Tech()
         activ = flat(layout, cell, tech, "Activ")
         gate = flat(layout, cell, tech, "GatPoly")
+        resistor = flat(layout, cell, tech, "PolyRes")
+        mim = flat(layout, cell, tech, "MIM")
     except KitError as error:
         raise CannotRun(f"cell {name}: {error}") from None
 
-    channels = list((activ & gate).merged().each())
+    # A resistor unit's body and a MIM unit's plate stand for its channel. Each kind is merged
+    # on its own, so that a unit of one kind never merges into a unit of another.
+    channels = [polygon for region in ((activ & gate).merged(), resistor.merged(), mim.merged())
+                for polygon in region.each()]
     if not channels:
-        raise CannotRun(f"cell {name}: the cell has no device channel (Activ and GatPoly)")
+        raise CannotRun(f"cell {name}: the cell has no device channel (Activ and GatPoly), resistor body "
+                        "(PolyRes) or MIM")
     devices = {device["name"]: device for device in record["devices"]}
     failures, summaries = [], []
     for array in record["arrays"]:

@@ -22,8 +22,10 @@ Sign-off is `signoff run signoff/primitives.toml` and `signoff run signoff/lna.t
 | spiral_ls | inductor2 of 3 turns, about 3.1 nH (Ls), in a ptap1 substrate ring | signoff/primitives.toml |
 | spiral_ld | inductor2 of 9 turns, about 24 nH (Ld), in a ptap1 substrate ring | signoff/primitives.toml |
 | mirror_n | 1:4 common-centroid mirror of nmosHV units, 4 by 2 um, with end dummies, in a ptap1 ring | signoff/primitives.toml |
-| mirror_p | 1:1:2 common-centroid mirror of pmosHV units placed as 2:2:4, in a ptap1 ring | signoff/primitives.toml |
+| mirror_p | 1:1:2 common-centroid mirror of pmosHV units placed as 2:2:4, in an ntap1 well ring inside a ptap1 ring | signoff/primitives.toml |
 | diffpair | nmosHV pair of 8 units a side in ABBA order, two rows, with end dummies, in a ptap1 ring | signoff/primitives.toml |
+| rppd_array | two rppd resistors of 3:1 in interleaved units of 1 by 5 um, with end dummies, in a ptap1 ring | signoff/primitives.toml |
+| cmim_array | two cmim capacitors of 1:2 in interleaved units of 10 by 10 um inside a ring of dummies | signoff/primitives.toml |
 | lna | schematic only, not drawn yet: the whole block from kit devices and the inductor2 model | signoff/lna.toml |
 
 The schematics of the test cells in schematic/ are SPICE typed by hand, with kit device names only. schematic/lna.spice is written by the sizing code from the design point in schematic/lna.point.json, which the sizing search chose; `make` writes it again into build/schematic/ and sign-off holds the two equal. The kit has no ngspice model for its inductor2 spiral, so `make` writes one from the kit's ITF and process specification into build/models/, and models/inductor2.spice is the committed copy that sign-off includes. Everything that is not built or not met yet is a row of signoff/pending.
@@ -36,6 +38,8 @@ The schematics of the test cells in schematic/ are SPICE typed by hand, with kit
 - `zebwire/primitives/spiral.py` also writes the spiral's lumped model, and `benches/spiral_formulas.py` prints the gap between its two inductance formulas.
 - `zebwire/checks/guardring.py` is our own check that a primitive that asks for a guard ring has a closed one, with contacts all along it.
 - `zebwire/checks/centroid.py` is our own check that every device of a common-centroid array has its centroid within one database unit of the array's centre.
+- `zebwire/checks/latchup.py` and `zebwire/checks/widemetal.py` measure LU.b and the wide-metal space rules of the kit's layout rules as written, on every cell that we build, because the kit's DRC deck is weaker than both.
+- benches/passives.sp prints the resistance and capacitance of the passive arrays.
 - benches/mirror.sp and benches/pair.sp print the mirrors' ratio error and the pair's offset for the mismatch rows of the primitives' table.
 - `zebwire/cells.py` draws the test cells, and `zebwire/build.py` writes them with their records into build/gds/.
 
