@@ -94,9 +94,9 @@ def cell_of(layout, cell):
     return cell
 
 
-def flat(layout, cell, tech, name):
+def flat(layout, cell, tech, name, purpose="drawing"):
     """Every shape of a kit layer in cell and below it, merged, in the layout's units."""
-    layer, datatype = tech.layer(name)
+    layer, datatype = tech.layer(name, purpose)
     region = db.Region()
     for index in layout.layer_indexes():
         info = layout.get_info(index)

@@ -74,17 +74,6 @@ def load_record(path):
 
 
 # GEOMETRY
-def flat_purpose(layout, cell, tech, name, purpose):
-    """Like flat, for a purpose other than drawing."""
-    number, datatype = tech.layer(name, purpose)
-    region = db.Region()
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.layer == number and info.datatype == datatype:
-            region += db.Region(cell.begin_shapes_rec(index))
-    return region.merged()
-
-
 def holes(polygon):
     """Each hole of a polygon, as a filled region."""
     return [db.Region(db.Polygon(list(polygon.each_point_hole(h)))) for h in range(polygon.holes())]
@@ -165,8 +154,8 @@ def check(layout, cell, record, tech=None):
         contact = flat(layout, cell, tech, "Cont")
         resistor = flat(layout, cell, tech, "PolyRes")
         mim = flat(layout, cell, tech, "MIM")
-        nsd_block = flat_purpose(layout, cell, tech, "nSD", "block")
-        diode = flat_purpose(layout, cell, tech, "Recog", "diode")
+        nsd_block = flat(layout, cell, tech, "nSD", "block")
+        diode = flat(layout, cell, tech, "Recog", "diode")
         bound = contact_bound(tech)
     except KitError as error:
         raise CannotRun(f"cell {name}: {error}") from None

@@ -32,17 +32,6 @@ def load_record(path):
 
 
 # LAYERS
-def flat_purpose(layout, cell, tech, name, purpose):
-    """Every shape of a kit layer of another purpose than drawing, merged."""
-    layer, datatype = tech.layer(name, purpose)
-    region = db.Region()
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.layer == layer and info.datatype == datatype:
-            region += db.Region(cell.begin_shapes_rec(index))
-    return region.merged()
-
-
 def derive(layout, cell, tech):
     """(N+ areas, substrate ties, p+ Activ in PWell without a contact), each merged.
 
@@ -59,8 +48,8 @@ def derive(layout, cell, tech):
     psd = flat(layout, cell, tech, "pSD")
     nwell = flat(layout, cell, tech, "NWell")
     contact = flat(layout, cell, tech, "Cont")
-    nsd_block = flat_purpose(layout, cell, tech, "nSD", "block")
-    pwell_block = flat_purpose(layout, cell, tech, "PWell", "block")
+    nsd_block = flat(layout, cell, tech, "nSD", "block")
+    pwell_block = flat(layout, cell, tech, "PWell", "block")
 
     not_pwell = nwell + pwell_block
     nplus = (activ - psd - nsd_block - not_pwell).merged()
