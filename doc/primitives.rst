@@ -231,8 +231,9 @@ body's substrate terminal is the same tie net.
 capacitor joins its top plate through TopVia2 to a TopMetal2 track over its row and its bottom
 plate through Via4 to a Metal4 track under it. The tracks end on TopMetal1 (top) and Metal3
 (bottom) columns at the sides. The plates of each dummy reach 2.1 um past its outer edge, where
-TopVia1 cuts short them, and its bottom plate goes to the tie net. Up to two capacitors fit over a
-unit of 10 um, and a smaller unit is refused.
+TopVia1 cuts short them, and its bottom plate goes to the tie net. Two TopMetal2 tracks and their
+space need 6 um of top plate, which the PCell draws from a unit of 6.18 um, and a unit too small
+for the capacitors of its rows is refused.
 
 The record lists every unit with its device, row, column, slot and body centre, and the centroid
 check judges both arrays. For the check a resistor's body (PolyRes) or a MIM plate stands for the

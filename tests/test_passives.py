@@ -10,7 +10,7 @@ import klayout.db as db
 
 from conftest import ROOT
 from test_mirror_pair_benches import clean, simulate
-from zebwire.checks import centroid
+from zebwire.checks import centroid, guardring
 from zebwire.tech import Tech
 
 BUILT = ROOT / "build" / "gds"
@@ -188,3 +188,106 @@ def test_extracted_arrays_against_hand(tech, tmp_path):
         assert hands[name] < value < 1.05 * hands[name], f"{name}: extracted {value:g}, hand {hands[name]:g}"
     assert values["RA"] / values["RB"] == pytest.approx(3, rel=0.01)
     assert values["CB"] / values["CA"] == pytest.approx(2, rel=0.01)
+
+
+# REFUSALS, ahead of any PCell
+PAIR = {"RA": {"units": 6, "join": "series", "nets": ["a1", "a2"]}, "RB": {"units": 2, "join": "series", "nets": ["b1", "b2"]}}
+CAPACITORS = {"CA": {"units": 2, "nets": ["ta", "ba"]}, "CB": {"units": 4, "nets": ["tb", "bb"]}}
+
+
+def resistors(**changes):
+    table = json.loads(json.dumps(PAIR))
+    for name, spec in changes.items():
+        table[name].update(spec)
+    return table
+
+
+@pytest.mark.parametrize("w, l, words", [
+    (0.495, 5.0, "unit w 0.495 um and l 5 um must be at least 0.5 and 0.5 um"),
+    (1.0, 0.495, "unit w 1 um and l 0.495 um must be at least 0.5 and 0.5 um"),
+])
+def test_rppd_unit_under_the_kit_minimum_is_refused(tech, w, l, words):
+    from zebwire.primitives.passives import ArrayError, rppd_array
+    with pytest.raises(ArrayError, match=re.escape(words)):
+        rppd_array(db.Layout(), "array", w, l, PAIR, "vss", tech=tech)
+
+
+@pytest.mark.parametrize("table, words", [
+    (resistors(RA={"units": 3}, RB={"units": 1}), "2 devices have an odd number of units"),
+    (resistors(RA={"units": 0}), "resistor RA has units = 0"),
+    (resistors(RB={"units": True}), "resistor RB has units = True"),
+    (resistors(RA={"join": "chain"}), "resistor RA join is 'chain', not series or parallel"),
+    (resistors(RB={"nets": ["b1", "b1"]}), "resistor RB needs two different nets"),
+    (resistors(RB={"nets": ["a2", "b2"]}), "every resistor needs nets of its own, apart from the tie net vss"),
+    (resistors(RB={"nets": ["b1", "vss"]}), "every resistor needs nets of its own, apart from the tie net vss"),
+    ({"DUMMY": PAIR["RA"]}, "the name DUMMY is kept for the dummy units"),
+    ({}, "give at least one resistor"),
+])
+def test_rppd_array_refuses_what_it_cannot_draw(tech, table, words):
+    from zebwire.primitives.passives import ArrayError, rppd_array
+    with pytest.raises(ArrayError, match=re.escape(words)):
+        rppd_array(db.Layout(), "array", 1.0, 5.0, table, "vss", tech=tech)
+
+
+@pytest.mark.parametrize("size, table, words", [
+    (1.135, CAPACITORS, "unit size 1.135 um must be at least 1.14 um and at most 5625 um2"),
+    (75.005, CAPACITORS, "unit size 75.005 um must be at least 1.14 um and at most 5625 um2"),
+    (10.0, {"CA": {"units": 2, "nets": ["t", "ba"]}, "CB": {"units": 4, "nets": ["t", "bb"]}}, "a top net of its own"),
+    (10.0, {"CA": {"units": 2, "nets": ["ta", "bb"]}, "CB": {"units": 4, "nets": ["bb", "tb"]}}, "a top net of its own"),
+    (10.0, {"CA": {"units": 3, "nets": ["ta", "ba"]}, "CB": {"units": 1, "nets": ["tb", "bb"]}},
+     "2 devices have an odd number of units"),
+])
+def test_cmim_array_refuses_what_it_cannot_draw(tech, size, table, words):
+    from zebwire.primitives.passives import ArrayError, cmim_array
+    with pytest.raises(ArrayError, match=re.escape(words)):
+        cmim_array(db.Layout(), "array", size, table, "vss", tech=tech)
+
+
+def test_sizes_at_the_limits_are_drawn_and_just_past_them_refused(klayout):
+    """rppd at its least w and l, and a cmim unit whose top plate just holds two TopMetal2 tracks.
+
+    The PCell's TopMetal1 plate grows in steps of its Vmim grid, from 5.04 um at a unit of 6.175 um
+    to 6.3 um at 6.18 um, and two tracks with their space need 6 um.
+    """
+    found = klayout("""
+import json
+from zebwire import pcell
+from zebwire.primitives.passives import ArrayError, cmim_array, rppd_array
+table = {"RA": {"units": 2, "join": "parallel", "nets": ["a1", "a2"]}}
+caps = {"CA": {"units": 2, "nets": ["ta", "ba"]}, "CB": {"units": 4, "nets": ["tb", "bb"]}}
+out = {}
+cell, built = rppd_array(pcell.new_layout(), "least", 0.5, 0.5, table, "vss")
+out["rppd"] = [device["units"] for device in built["devices"]]
+for size in (6.18, 6.175):
+    try:
+        cell, built = cmim_array(pcell.new_layout(), "fit", size, caps, "vss", rows=2)
+        out[str(size)] = sorted(built["ports"])
+    except ArrayError as error:
+        out[str(size)] = str(error)
+print(json.dumps(out))
+""")
+    assert found["rppd"] == [2, 2]
+    assert found["6.18"] == ["ba", "bb", "ta", "tb", "vss"]
+    assert "2 TopMetal2 tracks do not fit over a unit of 6.175 um" in found["6.175"]
+
+
+# GUARD RING
+def test_guard_ring_check_holds_the_resistor_bodies(tech):
+    layout, record = built("rppd_array")
+    assert record["rings"] == ["ptap1"]
+    assert guardring.check(layout, layout.top_cell(), record, tech) == []
+
+    # without the ring's taps nothing holds the bodies
+    taps = layout.find_layer(*tech.layer("Activ"))
+    for cell in layout.each_cell():
+        if cell.name.startswith("ptap1"):
+            cell.shapes(taps).clear()
+    failures = guardring.check(layout, layout.top_cell(), record, tech)
+    assert any("tap ring not closed around all 12 device channels" in line for line in failures), failures
+
+
+def test_guard_ring_record_of_a_resistor_without_its_length_cannot_run(tech):
+    layout, record = built("rppd_array")
+    del record["devices"][0]["instances"][3]["l"]
+    with pytest.raises(guardring.CannotRun, match="device RA instance 3 has no number 'l'"):
+        guardring.check(layout, layout.top_cell(), record, tech)

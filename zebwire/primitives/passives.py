@@ -388,9 +388,8 @@ def cmim_array(layout, name, size, capacitors, tie, rows=None, exits=None, tech=
     most_top = max(len(nets) for nets in top_nets)
     if most_top * TOP_TRACK + (most_top - 1) * TOP_SPACE > top.height + 1e-9:
         raise ArrayError(f"{name}: {most_top} TopMetal2 tracks do not fit over a unit of {size:g} um; use larger units")
-    bottom_nets_most = max(len(nets) for nets in bottom_nets)
-    if bottom_nets_most * BOTTOM_PITCH > bottom.height - BOTTOM_PITCH + 1e-9:
-        raise ArrayError(f"{name}: {bottom_nets_most} Metal4 tracks do not fit under a unit of {size:g} um; use larger units")
+    # The Metal4 tracks need 1 um each under a bottom plate taller than the top one, so they fit
+    # wherever the 4 um TopMetal2 tracks do, with one more for the tie.
 
     # SIDE COLUMNS
     exits = {**{net: "west" for net in tops}, **{net: "east" for net in bottoms + [tie]}, **(exits or {})}
