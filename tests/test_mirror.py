@@ -1,4 +1,5 @@
 import json
+import math
 import shutil
 import subprocess
 import sys
@@ -100,12 +101,31 @@ def test_pair_without_abba_groups_is_refused(units, rows):
         pair_module.pattern(units, rows)
 
 
+@pytest.mark.parametrize("units, rows, counts", [(8, 8, [1, 2, 4]), (6, 2, [1, 3]), (12, 4, [1, 2, 3, 6]), (3, 1, [])])
+def test_pair_row_refusal_lists_the_row_counts_that_work(units, rows, counts):
+    with pytest.raises(ArrayError) as refused:
+        pair_module.pattern(units, rows)
+    works = f"{units} units fill {', '.join(map(str, counts))} rows" if counts else "an odd count fills no row"
+    assert str(refused.value) == (f"{units} units of each side in {rows} rows: each row must hold an even number of "
+                                  f"each side for ABBA groups; {works}")
+
+    def fits(count):
+        try:
+            pair_module.pattern(units, count)
+        except ArrayError:
+            return False
+        return True
+    assert [count for count in range(1, units + 1) if fits(count)] == counts
+
+
 # DRAWN ARRAYS
 SCRIPT = r"""
 import json
+import math
 from pathlib import Path
 from zebwire import pcell
-from zebwire.geometry import region
+from zebwire.checks.common import flat
+from zebwire.geometry import Box, Drawing
 from zebwire.primitives.diffpair import diffpair
 from zebwire.primitives.mirror import mirror
 from zebwire.primitives.unitarray import ArrayError, unit_array
@@ -115,15 +135,46 @@ from zebwire.tech import Tech
 db = pcell.db
 tech = Tech()
 folder = Path(FOLDER)
-out = {"written": [], "refused": {}, "tracks": {}}
+out = {"written": [], "nets": {}, "refused": {}, "crashed": {}, "drawn": [], "tracks": {}, "pair_tracks": {},
+       "rows": {}, "channels": {}, "rails": {}, "terminals": {}}
 
 
-def write(layout, cell, built):
+def write(layout, cell, built, source, body):
+    # each port is pinned at its top end, as the test cells are
+    drawing = Drawing(layout, cell, tech)
+    for net, (layer, box) in built["ports"].items():
+        drawing.pin(layer, Box(box.left, box.top - 1.0, box.right, box.top), net)
     record = {"cell": cell.name, "rings": [], "devices": built["devices"], "arrays": [built["array"]]}
     layout.write(str(folder / f"{cell.name}.gds"))
     (folder / f"{cell.name}.json").write_text(json.dumps(record))
     out["written"].append(cell.name)
+    out["nets"][cell.name] = {"source": source, "body": body}
     return record
+
+
+def column(layout, built, net):
+    return db.Region(built["ports"][net][1].dbox().to_itype(layout.dbu))
+
+
+def terminals(layout, cell, built, source):
+    # whether each unit's gate and each of its two diffusions reach the source column on Metal1
+    shapes = {name: flat(layout, cell, tech, name) for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1")}
+    source_metal = shapes["Metal1"].interacting(shapes["Via1"] & column(layout, built, source))
+
+    def reaches(piece):
+        cuts = shapes["Cont"] & piece
+        return not (shapes["Metal1"].interacting(cuts) & source_metal).is_empty()
+
+    found = []
+    for device in built["devices"]:
+        for unit in device["instances"]:
+            x, y = (round(value / layout.dbu) for value in unit["centre"])
+            point = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+            diffusions = shapes["Activ"].interacting(point) - shapes["GatPoly"]
+            found.append({"device": device["name"], "row": unit["row"], "column": unit["column"],
+                          "gate": reaches(shapes["GatPoly"].interacting(point)),
+                          "diffusions": sorted(reaches(db.Region(piece)) for piece in diffusions.each())})
+    return found
 
 
 # EVERY RATIO
@@ -133,49 +184,73 @@ for ratio in RATIOS:
     name = "mirror_" + "_".join(map(str, ratio))
     cell, built = mirror(layout, name, "nmosHV", 2.0, 1.0, ratio,
                          {"in": "in", "out": outputs, "source": "vss", "body": "vss"}, 0.1)
-    write(layout, cell, built)
+    write(layout, cell, built, "vss", "vss")
     if ratio == (1, 1, 2):
         out["one_one_two"] = built["array"]
 
 layout = pcell.new_layout()
 cell, built = mirror(layout, "mirror_p_4", "pmosHV", 4.0, 2.0, (1, 4),
                      {"in": "in", "out": ["out"], "source": "vdd", "body": "vdd"}, 0.2, rows=5)
-write(layout, cell, built)
+write(layout, cell, built, "vdd", "vdd")
+
+# SOURCE APART FROM THE BODY
+layout = pcell.new_layout()
+cell, built = mirror(layout, "mirror_s", "nmosHV", 2.0, 1.0, (1, 4),
+                     {"in": "in", "out": ["out"], "source": "s", "body": "vss"}, 0.1)
+write(layout, cell, built, "s", "vss")
+out["terminals"]["mirror_s"] = terminals(layout, cell, built, "s")
+
+# ROWS THAT THE MIRROR CHOOSES, at the test cells' sizes
+for key, kind, ratio, supply in (("mirror_n", "nmosHV", (1, 4), "vss"), ("mirror_p", "pmosHV", (1, 1, 2), "vdd")):
+    outputs = [f"out{index}" for index in range(1, len(ratio))]
+    cell, built = mirror(pcell.new_layout(), key, kind, 4.0, 2.0, ratio,
+                         {"in": "in", "out": outputs, "source": supply, "body": supply}, 0.1)
+    out["rows"][key] = built["array"]["rows"]
 
 # PAIR, drain and gate tracks of both sides
 layout = pcell.new_layout()
 cell, built = diffpair(layout, "pair", 4.0, 1.0, 8, {"ga": "ga", "gb": "gb", "da": "da", "db": "db", "source": "s",
                        "body": "vss"}, 0.4, rows=2)
-write(layout, cell, built)
-metal1 = region(layout, cell, tech, "Metal1")
-metal2 = region(layout, cell, tech, "Metal2")
-metal3 = region(layout, cell, tech, "Metal3")
-via2 = region(layout, cell, tech, "Via2")
+write(layout, cell, built, "s", "vss")
+out["terminals"]["pair"] = terminals(layout, cell, built, "s")
+metal1 = flat(layout, cell, tech, "Metal1")
+metal2 = flat(layout, cell, tech, "Metal2")
+metal3 = flat(layout, cell, tech, "Metal3")
+via1 = flat(layout, cell, tech, "Via1")
+via2 = flat(layout, cell, tech, "Via2")
 for net in ("ga", "gb", "da", "db"):
-    column = db.Region(built["ports"][net][1].dbox().to_itype(layout.dbu))
-    tracks = metal2.merged().interacting(via2 & column)
+    tracks = metal2.interacting(via2 & column(layout, built, net))
     out["tracks"][net] = {
         "length": sum(polygon.bbox().width() for polygon in tracks.each()) * layout.dbu,
         "count": tracks.count(),
-        "metal1": sum(metal1.merged().interacting(db.Region(polygon)).count() for polygon in tracks.each()),
-        "metal3": sum(metal3.merged().interacting(db.Region(polygon)).count() for polygon in tracks.each()),
+        "metal1": sum(metal1.interacting(db.Region(polygon)).count() for polygon in tracks.each()),
+        "metal3": sum(metal3.interacting(db.Region(polygon)).count() for polygon in tracks.each()),
     }
+    out["pair_tracks"][net] = sorted(
+        ({"y": polygon.bbox().center().y * layout.dbu,
+          "cuts": sorted(cut.bbox().center().x * layout.dbu for cut in (via1 & db.Region(polygon)).each())}
+         for polygon in tracks.each()), key=lambda track: track["y"])
 
 
 # REFUSALS
 def refused(key, make):
     try:
-        make()
+        made = make()
     except (ArrayError, StrapError) as error:
         out["refused"][key] = str(error)
+    except Exception as error:
+        out["crashed"][key] = f"{type(error).__name__}: {error}"
+    else:
+        out["drawn"].append(key)
+        return made
 
 
-def array(**change):
+def array(layout=None, **change):
     asked = dict(kind="nmosHV", w=2.0, l=1.0, grid=[["A"]], devices={"A": {"G": "g", "D": "d"}},
                  source="s", body="s", gate_nets=["g"], drain_nets=["d"], exits={"g": "east", "d": "east"},
                  current_ma=0.1)
     asked.update(change)
-    return lambda: unit_array(pcell.new_layout(), "refused", **asked)
+    return lambda: unit_array(pcell.new_layout() if layout is None else layout, "refused", **asked)
 
 
 refused("short", array(l=0.44))
@@ -196,10 +271,59 @@ refused("outputs", lambda: mirror(pcell.new_layout(), "m", "nmosHV", 2.0, 1.0, (
                                   {"in": "in", "out": ["a", "b"], "source": "s", "body": "s"}, 0.1))
 refused("same_net", lambda: mirror(pcell.new_layout(), "m", "nmosHV", 2.0, 1.0, (1, 2),
                                    {"in": "in", "out": ["in"], "source": "s", "body": "s"}, 0.1))
+refused("output_source", lambda: mirror(pcell.new_layout(), "m", "nmosHV", 2.0, 1.0, (1, 2),
+                                        {"in": "in", "out": ["s"], "source": "s", "body": "vss"}, 0.1))
 refused("unscaled", lambda: mirror(pcell.new_layout(), "m", "nmosHV", 2.0, 1.0, (1, 1),
                                    {"in": "in", "out": ["o"], "source": "s", "body": "s"}, 0.1, scale=False))
 refused("pair_net", lambda: diffpair(pcell.new_layout(), "p", 4.0, 1.0, 8,
                                      {"ga": "g", "gb": "g", "da": "da", "db": "db", "source": "s", "body": "b"}, 0.1))
+refused("pair_drain_source", lambda: diffpair(pcell.new_layout(), "p", 4.0, 1.0, 8,
+                                              {"ga": "ga", "gb": "gb", "da": "s", "db": "db", "source": "s",
+                                               "body": "vss"}, 0.1))
+refused("pmos_body", array(kind="pmosHV", source="vdd", body="well"))
+
+# MIRROR CURRENT, three units of one stripe each
+for key, current in (("mirror_stripe", 0.483), ("mirror_stripe_inside", 0.48)):
+    refused(key, lambda: mirror(pcell.new_layout(), "m", "nmosHV", 2.0, 1.0, (1, 2),
+                                {"in": "in", "out": ["out"], "source": "s", "body": "s"}, current))
+
+# CURRENT GIVEN
+for key, current in (("current_text", "0.1"), ("current_nan", math.nan), ("current_bool", True),
+                     ("current_negative", -0.001), ("current_zero", 0.0)):
+    refused(key, array(current_ma=current))
+
+# UNIT SIZES AT THE KIT'S LIMITS, and just past each
+for kind in ("nmosHV", "pmosHV"):
+    least_w, most_w, least_l, most_l = (tech.rule(f"{kind}_{key}") for key in ("minW", "maxW", "minL", "maxL"))
+    for key, w, l in (("widest_shortest", most_w, least_l), ("narrowest_longest", least_w, most_l)):
+        layout = pcell.new_layout()
+        made = refused(f"{kind}_{key}", array(layout=layout, kind=kind, w=w, l=l))
+        if made is not None:
+            channels = flat(layout, made[0], tech, "Activ") & flat(layout, made[0], tech, "GatPoly")
+            out["channels"][f"{kind}_{key}"] = sorted({(round(polygon.bbox().width() * layout.dbu, 6),
+                                                        round(polygon.bbox().height() * layout.dbu, 6))
+                                                       for polygon in channels.each()})
+    for key, w, l in (("w_over", most_w + 0.005, least_l), ("w_under", least_w - 0.005, least_l),
+                      ("l_under", most_w, least_l - 0.005), ("l_over", most_w, most_l + 0.005)):
+        refused(f"{kind}_{key}", array(kind=kind, w=w, l=l))
+
+# RAILS, at a low current, at the current that the least rail carries and just past it
+for kind, supply in (("nmosHV", "vss"), ("pmosHV", "vdd")):
+    carried = (1.0 if kind == "pmosHV" else 0.6) * tech.current_density("Metal1")
+    for key, current in (("low", 0.1), ("under", carried), ("past", carried + 0.001)):
+        layout = pcell.new_layout()
+        made = refused(f"rail_{kind}_{key}", lambda: mirror(
+            layout, "rail", kind, 2.0, 1.0, (1, 2, 2, 2),
+            {"in": "in", "out": ["o1", "o2", "o3"], "source": supply, "body": supply}, current, rows=1))
+        if made is not None:
+            side = column(layout, made[1], supply)
+            out["rails"][f"{kind}_{key}"] = {
+                "current": current,
+                "metal1": [polygon.bbox().height() * layout.dbu
+                           for polygon in (flat(layout, made[0], tech, "Metal1") & side).each()],
+                "tie": [polygon.bbox().height() * layout.dbu
+                        for polygon in (flat(layout, made[0], tech, "Activ") & side).each()],
+            }
 print(json.dumps(out))
 """
 
@@ -215,7 +339,7 @@ def drawn(tmp_path_factory):
 
 def test_centroid_check_passes_on_every_drawn_ratio(drawn):
     folder, out = drawn
-    assert len(out["written"]) == len(RATIOS) + 2
+    assert len(out["written"]) == len(RATIOS) + 3
     pairs = []
     for name in out["written"]:
         pairs += [str(folder / f"{name}.gds"), str(folder / f"{name}.json")]
@@ -223,6 +347,11 @@ def test_centroid_check_passes_on_every_drawn_ratio(drawn):
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.count(": pass") == len(out["written"])
+
+
+def test_nothing_asked_crashes(drawn):
+    _, out = drawn
+    assert out["crashed"] == {}
 
 
 def test_every_row_ends_in_a_dummy_and_every_unit_is_recorded(drawn):
@@ -240,16 +369,47 @@ def test_every_row_ends_in_a_dummy_and_every_unit_is_recorded(drawn):
             for column in range(1, array["columns"] - 1):
                 assert not slots[(row, column)]["dummy"], name
         for device in record["devices"]:
-            if device["dummy"]:
-                assert set(device["nets"].values()) <= {"vss", "vdd", "s"}, name
-            elif name.startswith("mirror"):
+            if name.startswith("mirror") and not device["dummy"]:
                 assert device["nets"]["G"] == "in", name
+
+
+def test_every_unit_is_recorded_on_the_nets_it_is_drawn_on(drawn):
+    folder, out = drawn
+    for name, asked in out["nets"].items():
+        source, body = asked["source"], asked["body"]
+        record = json.loads((folder / f"{name}.json").read_text())
+        for device in record["devices"]:
+            nets = device["nets"]
+            if device["dummy"]:
+                assert nets == {"G": source, "D": source, "S": source, "B": body}, name
+            else:
+                assert nets["S"] == source and nets["B"] == body, name
+                assert source not in (nets["G"], nets["D"]), name
+
+    # from the drawing: which of each unit's gate and diffusions reach the source column on Metal1
+    assert set(out["terminals"]) == {"pair", "mirror_s"}
+    for name, units in out["terminals"].items():
+        source = out["nets"][name]["source"]
+        record = json.loads((folder / f"{name}.json").read_text())
+        nets = {device["name"]: device["nets"] for device in record["devices"]}
+        assert len(units) == sum(device["units"] for device in record["devices"])
+        for unit in units:
+            where = f"{name} row {unit['row']} column {unit['column']}"
+            assert unit["gate"] == (nets[unit["device"]]["G"] == source), where
+            assert unit["diffusions"] == sorted(nets[unit["device"]][key] == source for key in "DS"), where
 
 
 def test_one_one_two_says_it_is_doubled(drawn):
     _, out = drawn
     assert out["one_one_two"]["units"] == [2, 2, 4]
     assert out["one_one_two"]["factor"] == 2
+
+
+def test_mirror_chooses_its_own_rows(drawn):
+    # units of 4 by 2 um are taken as 3.3 um wide and 7 um tall: 1:4 is closest to square in one row
+    # and 2:2:4 in two, where a pitch taken the other way round gives five rows and eight
+    _, out = drawn
+    assert out["rows"] == {"mirror_n": 1, "mirror_p": 2}
 
 
 def test_pair_sides_run_the_same_length_and_cross_the_same_wires(drawn):
@@ -262,8 +422,38 @@ def test_pair_sides_run_the_same_length_and_cross_the_same_wires(drawn):
         assert tracks[a]["metal3"] == tracks[b]["metal3"]
 
 
+def test_pair_track_order_turns_over_on_the_second_row(drawn):
+    folder, out = drawn
+    record = json.loads((folder / "pair.json").read_text())
+    units = {device["name"]: device["instances"] for device in record["devices"]}
+    channel_y = [min(unit["centre"][1] for unit in units["DUMMY"] if unit["row"] == row) for row in (0, 1)]
+    owner = {"ga": "MA", "da": "MA", "gb": "MB", "db": "MB"}
+    distance = {}
+    for net, tracks in out["pair_tracks"].items():
+        assert len(tracks) == 2, net
+        for row, track in enumerate(tracks):
+            # gate tracks lie above their row's channels, drain tracks below
+            if net.startswith("g"):
+                assert channel_y[row] < track["y"] < (channel_y[1] if row == 0 else math.inf), net
+            else:
+                assert (channel_y[0] if row == 1 else -math.inf) < track["y"] < channel_y[row], net
+            distance[net, row] = abs(track["y"] - channel_y[row])
+
+            # each cut on the track is on a unit of the net's own device in that row
+            row_units = [(unit["centre"][0], name) for name, placed in units.items() for unit in placed
+                         if unit["row"] == row]
+            own = sorted(x for x, name in row_units if name == owner[net])
+            if net.startswith("g"):
+                assert track["cuts"] == pytest.approx(own, abs=0.003), net
+            else:
+                nearest = [min(row_units, key=lambda unit: abs(unit[0] - x))[1] for x in track["cuts"]]
+                assert nearest == [owner[net]] * len(own), net
+    assert distance["ga", 0] < distance["gb", 0] and distance["gb", 1] < distance["ga", 1]
+    assert distance["da", 0] < distance["db", 0] and distance["db", 1] < distance["da", 1]
+
+
 @pytest.mark.parametrize("key, words", [
-    ("short", "l 0.44 um is under the nmosHV minimum of 0.45 um"),
+    ("short", "unit l 0.44 um outside 0.45 to 10 um"),
     ("narrow", "unit w 0.29 um outside 0.3 to 10 um"),
     ("wide", "unit w 10.01 um outside 0.3 to 10 um"),
     ("kind", "unit kind rfnmosHV is neither nmosHV nor pmosHV"),
@@ -273,22 +463,63 @@ def test_pair_sides_run_the_same_length_and_cross_the_same_wires(drawn):
     ("no_track", "device A's gate or drain net has no track"),
     ("dummy_name", "the device name DUMMY is kept for the end units"),
     ("via", "net d: 0.41 mA through one Via2 cut, which carries 0.4 mA"),
-    ("stripe", "net s: 0.161 mA on 0.16 um of Metal1, which carries 0.16 mA"),
+    ("stripe", "net s: 0.161 mA on 0.16 um of Metal1, which carries 0.16 mA, one unit's share of 0.161 mA over 1 unit"),
+    ("mirror_stripe", "net s: 0.161 mA on 0.16 um of Metal1, which carries 0.16 mA, one unit's share of 0.483 mA "
+                      "over 3 units"),
     ("outputs", "ratio 1:2 has 1 outputs but 2 output nets"),
-    ("same_net", "must differ"),
+    ("same_net", "m: the input, output and source nets must differ"),
+    ("output_source", "m: the input, output and source nets must differ"),
     ("unscaled", "ratio 1:1 cannot be placed on a common centroid"),
-    ("pair_net", "must all differ"),
+    ("pair_net", "p: the gate, drain and source nets must all differ"),
+    ("pair_drain_source", "p: the gate, drain and source nets must all differ"),
+    ("pmos_body", "body well is not the source vdd, which the ntap1 rails tie the NWell to"),
+    ("current_text", "current '0.1' mA is not a number"),
+    ("current_nan", "current nan mA is not a number"),
+    ("current_bool", "current True mA is not a number"),
+    ("current_negative", "current -0.001 mA is negative"),
 ])
 def test_refusals_name_what_is_wrong(drawn, key, words):
     _, out = drawn
-    assert key in out["refused"], f"{key} was drawn"
+    assert key in out["refused"], f"{key} was drawn" if key in out["drawn"] else out["crashed"].get(key)
     assert words in out["refused"][key]
 
 
-def test_current_just_inside_the_via_and_the_stripe_is_drawn(drawn):
+@pytest.mark.parametrize("key", ["via_inside", "stripe_inside", "mirror_stripe_inside", "current_zero"])
+def test_current_just_inside_the_limits_is_drawn(drawn, key):
     _, out = drawn
-    assert "via_inside" not in out["refused"]
-    assert "stripe_inside" not in out["refused"]
+    assert key in out["drawn"], out["refused"].get(key) or out["crashed"].get(key)
+
+
+@pytest.mark.parametrize("kind", ["nmosHV", "pmosHV"])
+def test_unit_sizes_at_the_kit_limits_are_drawn_and_just_past_them_refused(drawn, kind):
+    _, out = drawn
+    tech = Tech()
+    least_w, most_w, least_l, most_l = (tech.rule(f"{kind}_{key}") for key in ("minW", "maxW", "minL", "maxL"))
+
+    # every channel, dummies included, is l along x by w along y
+    assert out["channels"][f"{kind}_widest_shortest"] == [[least_l, most_w]]
+    assert out["channels"][f"{kind}_narrowest_longest"] == [[most_l, least_w]]
+
+    for key, value, size in (("w_over", most_w + 0.005, "w"), ("w_under", least_w - 0.005, "w"),
+                             ("l_under", least_l - 0.005, "l"), ("l_over", most_l + 0.005, "l")):
+        bounds = (least_w, most_w) if size == "w" else (least_l, most_l)
+        message = out["refused"].get(f"{kind}_{key}")
+        assert message == f"refused: unit {size} {value:g} um outside {bounds[0]:g} to {bounds[1]:g} um", key
+
+
+@pytest.mark.parametrize("kind, least", [("nmosHV", 0.6), ("pmosHV", 1.0)])
+def test_rails_grow_with_the_current_past_their_least_height(drawn, kind, least):
+    _, out = drawn
+    density = Tech().current_density("Metal1")
+    low, under, past = (out["rails"][f"{kind}_{key}"] for key in ("low", "under", "past"))
+    assert low["metal1"] == [pytest.approx(least, abs=1e-6)]
+    assert under["metal1"] == [pytest.approx(least, abs=1e-6)]
+    assert past["metal1"] == [pytest.approx(least + 0.005, abs=1e-6)]
+    for rail in (low, under, past):
+        assert rail["metal1"][0] * density >= rail["current"] - 1e-9
+
+        # a pmosHV rail is also the well tie, and its ntap1 grows with it
+        assert rail["tie"] == (rail["metal1"] if kind == "pmosHV" else [])
 
 
 # MIRROR_P IN ITS WELL RING

@@ -10,12 +10,16 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
+from zebwire.cells import MIRRORS, PAIR as PAIR_SIZES
+from zebwire.primitives.mirror import units_for
 
 CASES = ROOT / "tests" / "cases"
 SCHEMATICS = ROOT / "schematic"
 MIRROR = ROOT / "benches" / "mirror.sp"
 PAIR = ROOT / "benches" / "pair.sp"
 PAIR_SEED = 1                           # offset -1.84 mV at tt
+UNIT_CURRENT = 25e-6                    # A into each input unit of a mirror
+TAIL_CURRENT = 200e-6                   # A, the pair's tail
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|"
                    r"no such vector|is not a valid|undefined parameter|unable to open|too (few|many) parameters", re.I)
 PRINTED = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)(.*)$")
@@ -332,6 +336,30 @@ def test_pair_planted_offset_either_side_of_the_row(tmp_path, side, sign, share,
 def test_pair_is_exact_without_mismatch(tmp_path):
     run = clean(simulate(tmp_path / "run", PAIR.read_text(), PAIR_CELL))
     assert run.value("offset_mv") < 1e-3
+
+
+# WHAT THE BENCHES FEED THE CELLS
+def test_mirror_bench_feeds_each_input_unit_25_ua_within_the_cells_rating(tmp_path):
+    run = clean(simulate(tmp_path / "run", MIRROR.read_text(), MIRROR_CELLS, extra=MIRROR_PRINTS))
+    for name, source, outputs in (("mirror_n", "iinn", ["n"]), ("mirror_p", "iinp", ["p1", "p2"])):
+        counts, _ = units_for(MIRRORS[name]["ratio"])
+        assert len(units(SCHEMATICS / f"{name}.spice", "in")) == counts[0], name
+        fed = run.value(f"@{source}[dc]")
+        assert fed / counts[0] == pytest.approx(UNIT_CURRENT, rel=1e-9), name
+
+        # every unit runs the same current, and the cell is rated for all of them
+        total = fed + sum(abs(run.value(f"i({OUTPUTS[output].ammeter})")) for output in outputs)
+        assert total == pytest.approx(sum(counts) * UNIT_CURRENT, rel=1e-3), name
+        assert total <= MIRRORS[name]["current_ma"] * 1e-3, name
+
+
+def test_pair_bench_runs_a_200_ua_tail_within_the_cells_rating(tmp_path):
+    prints = ".control\nprint @itail[dc] i(vda)+i(vdb)\n.endc\n"
+    run = clean(simulate(tmp_path / "run", PAIR.read_text(), PAIR_CELL, extra=prints))
+    assert run.value("@itail[dc]") == pytest.approx(TAIL_CURRENT, rel=1e-9)
+    # about 0.27 uA more enters the drains and leaves through the units' bodies to vss
+    assert run.value("i(vda)+i(vdb)") == pytest.approx(TAIL_CURRENT, rel=0.01)
+    assert TAIL_CURRENT <= PAIR_SIZES["current_ma"] * 1e-3
 
 
 # WHAT THE DECKS PRINT

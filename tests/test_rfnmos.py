@@ -230,7 +230,7 @@ def limits(tmp_path_factory, weak_via_kit):
         ("fingers_over", "ValueError", ["w 10.005 um is no whole number of 5 um fingers"]),
         ("fingers_under", "ValueError", ["w 9.995 um is no whole number of 5 um fingers"]),
         ("fingers_none", "ValueError", ["w 0 um is no whole number"]),
-        ("fingers_garbled", "ValueError", ["w nan um is no whole number"]),
+        ("fingers_garbled", "LengthError", ["w = nan is not a length in um"]),
         ("current_negative", "ValueError", ["current -0.001 mA is negative"]),
         ("current_zero", None, []),
         ("current_garbled", "ValueError", ["current nan mA is not a number"]),

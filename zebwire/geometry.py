@@ -10,6 +10,17 @@ from zebwire.tech import Tech
 GRID = 0.005
 
 
+class LengthError(ValueError):
+    """A length that is not a finite number of um."""
+
+
+def lengths(name, **values):
+    """Refuse any value that is not a finite int or float in um, such as the kit's string '2u'."""
+    for key, um in values.items():
+        if isinstance(um, bool) or not isinstance(um, (int, float)) or not math.isfinite(um):
+            raise LengthError(f"{name}: {key} = {um!r} is not a length in um; give a number such as 2.0")
+
+
 def snap(um, up=False):
     steps = um / GRID
     steps = math.ceil(steps - 1e-9) if up else round(steps)

@@ -9,9 +9,11 @@ def pattern(units, rows):
     if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
         raise ArrayError(f"rows {rows!r}: give a whole number of 1 or more")
     if units % rows or (units // rows) % 2:
+        fits = [count for count in range(1, units + 1) if units % count == 0 and (units // count) % 2 == 0]
+        works = f"{units} units fill {', '.join(map(str, fits))} rows" if fits else "an odd count fills no row"
         raise ArrayError(
             f"{units} units of each side in {rows} rows: each row must hold an even number of each side "
-            "for ABBA groups"
+            f"for ABBA groups; {works}"
         )
     groups = units // rows // 2
     rows_out = []

@@ -1,5 +1,5 @@
 from zebwire import pcell
-from zebwire.geometry import Box, Drawing, snap
+from zebwire.geometry import Box, Drawing, lengths, snap
 from zebwire.tech import Tech
 
 KINDS = ("ptap1", "ntap1")
@@ -25,6 +25,8 @@ def guardring(layout, cell, box, width=None, tech=None, kind="ptap1", net=None):
     tech = tech or Tech()
     if kind not in KINDS:
         raise ValueError(f"guard ring kind {kind!r} is neither ptap1 nor ntap1")
+    if width is not None:
+        lengths("guard ring", width=width)
     least = least_width(kind, tech)
     width = snap(width if width is not None else least, up=True)
     if width < least - 1e-9:

@@ -1,6 +1,7 @@
 import math
 from fractions import Fraction
 
+from zebwire.geometry import lengths
 from zebwire.primitives.unitarray import ArrayError, unit_array
 from zebwire.tech import Tech
 
@@ -83,6 +84,7 @@ def mirror(layout, name, kind, w, l, ratio, nets, current_ma, rows=None, scale=T
     dummy at each side. Returns the cell and a dict of its record, ports and rails.
     """
     tech = tech or Tech()
+    lengths(name, w=w, l=l)
     counts, factor = units_for(tuple(ratio), scale)
     outputs = list(nets.get("out", []))
     if len(outputs) != len(counts) - 1:

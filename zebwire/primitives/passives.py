@@ -1,5 +1,5 @@
 from zebwire import pcell
-from zebwire.geometry import Box, Drawing, boxes, snap
+from zebwire.geometry import Box, Drawing, boxes, lengths, snap
 from zebwire.primitives.mirror import choose_rows, pattern, units_for
 from zebwire.primitives.rfnmos import check_strap
 from zebwire.primitives.unitarray import DUMMY, ArrayError
@@ -148,6 +148,7 @@ def rppd_array(layout, name, w, l, resistors, tie, rows=None, current_ma=0.1, ex
     ports, tie bars and array.
     """
     tech = tech or Tech()
+    lengths(name, w=w, l=l)
     least_w, least_l = tech.rule("rppd_minW"), tech.rule("rppd_minL")
     if w < least_w - 1e-9 or l < least_l - 1e-9:
         raise ArrayError(f"{name}: unit w {w:g} um and l {l:g} um must be at least {least_w:g} and {least_l:g} um")
@@ -353,6 +354,7 @@ def cmim_array(layout, name, size, capacitors, tie, rows=None, exits=None, tech=
     its record, ports and array.
     """
     tech = tech or Tech()
+    lengths(name, size=size)
     least, most = tech.rule("cmim_minLW"), tech.drc_rule("Mim_g")
     if size < least - 1e-9 or size * size > most + 1e-9:
         raise ArrayError(f"{name}: unit size {size:g} um must be at least {least:g} um and at most {most:g} um2 in area")

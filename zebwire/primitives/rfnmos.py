@@ -1,7 +1,7 @@
 import math
 
 from zebwire import pcell
-from zebwire.geometry import Box, Drawing, boxes, region, snap
+from zebwire.geometry import Box, Drawing, boxes, lengths, region, snap
 from zebwire.tech import Tech
 
 PCELL = "rfnmosHV"
@@ -54,6 +54,7 @@ def rfnmos(layout, name, w, l, finger_width, current_ma, nets=None, gate_side="b
     pins G, S, D and B (the PCell's tie ring).
     """
     tech = tech or Tech()
+    lengths(name, w=w, l=l, finger_width=finger_width)
     nets = {"G": "G", "S": "S", "D": "D", "B": "B", **(nets or {})}
     if gate_side not in ("bottom", "top"):
         raise ValueError(f"{name}: gate_side '{gate_side}' is neither bottom nor top")

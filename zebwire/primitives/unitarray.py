@@ -1,5 +1,7 @@
+import math
+
 from zebwire import pcell
-from zebwire.geometry import Box, Drawing, boxes, snap
+from zebwire.geometry import Box, Drawing, boxes, lengths, snap
 from zebwire.primitives.rfnmos import StrapError, check_strap, strap_width
 from zebwire.tech import Tech
 
@@ -14,7 +16,8 @@ FIRST_DRAIN = 0.6      # um from the Activ's bottom down to the first drain trac
 GATE_GAP = 0.1         # um from the gate contacts' poly up to the first gate track
 RAIL_SPACE = 0.25      # um of Metal1 from the drain stubs down to the rail, over M1.e's 0.22
 COLUMN_GAP = 0.6       # from the row's end to the first Metal3 column, and between columns
-RAIL_TIE = 1.0         # an ntap1 rail is kept 1 um tall, or its nBuLay fails NBL.a
+RAIL_TIE = 1.0         # an ntap1 rail is at least 1 um tall, or its nBuLay fails NBL.a
+RAIL_LEAST = 0.6       # um, an nmosHV rail
 ROW_GAP = 0.4          # Metal1 of a row's gate pads to the next row's rail
 
 
@@ -55,14 +58,21 @@ def unit_array(layout, name, kind, w, l, grid, devices, source, body, gate_nets,
     dict of its record, ports and rails.
     """
     tech = tech or Tech()
+    lengths(name, w=w, l=l)
     if kind not in KINDS:
         raise ArrayError(f"{name}: unit kind {kind} is neither nmosHV nor pmosHV")
-    least_length = tech.rule(f"{kind}_minL")
-    if l < least_length - 1e-9:
-        raise ArrayError(f"{name}: l {l:g} um is under the {kind} minimum of {least_length:g} um")
+    if kind == "pmosHV" and body != source:
+        raise ArrayError(f"{name}: body {body} is not the source {source}, which the ntap1 rails tie the NWell to")
+    shortest, longest = tech.rule(f"{kind}_minL"), tech.rule(f"{kind}_maxL")
+    if not shortest - 1e-9 <= l <= longest + 1e-9:
+        raise ArrayError(f"{name}: unit l {l:g} um outside {shortest:g} to {longest:g} um")
     widths = (tech.rule(f"{kind}_minW"), tech.rule(f"{kind}_maxW"))
     if not widths[0] - 1e-9 <= w <= widths[1] + 1e-9:
         raise ArrayError(f"{name}: unit w {w:g} um outside {widths[0]:g} to {widths[1]:g} um")
+    if isinstance(current_ma, bool) or not isinstance(current_ma, (int, float)) or not math.isfinite(current_ma):
+        raise ArrayError(f"{name}: current {current_ma!r} mA is not a number")
+    if current_ma < 0:
+        raise ArrayError(f"{name}: current {current_ma:g} mA is negative")
     if not grid or any(not row for row in grid) or len({len(row) for row in grid}) != 1:
         raise ArrayError(f"{name}: the grid must hold rows of equal, non-zero length")
     if DUMMY in devices:
@@ -107,7 +117,7 @@ def unit_array(layout, name, kind, w, l, grid, devices, source, body, gate_nets,
     gate_tracks = [snap(poly_top + GATE_GAP + TRACK / 2 + index * TRACK_PITCH) for index in range(len(gate_nets))]
     drain_tracks = [-snap(FIRST_DRAIN + index * TRACK_PITCH) for index in range(len(drain_nets))]
     rail_top = snap(min(drain_tracks) - via / 2 - via_end - RAIL_SPACE)
-    rail_height = RAIL_TIE if kind == "pmosHV" else strap_width(tech, "Metal1", current_ma, source, least=0.6)
+    rail_height = strap_width(tech, "Metal1", current_ma, source, least=RAIL_TIE if kind == "pmosHV" else RAIL_LEAST)
     rail_bottom = snap(rail_top - rail_height)
     pad_top = snap(max(gate_tracks, default=poly_top) + via / 2 + via_end)
     row_pitch = snap(pad_top + ROW_GAP - rail_bottom)
@@ -138,7 +148,11 @@ def unit_array(layout, name, kind, w, l, grid, devices, source, body, gate_nets,
         net = devices[unit_name]["D"]
         net_current[net] = net_current.get(net, 0.0) + current_ma / len(active_units)
     per_unit = current_ma / len(active_units)
-    check_strap(tech, "Metal1", stripes["S"].width, per_unit, source)
+    try:
+        check_strap(tech, "Metal1", stripes["S"].width, per_unit, source)
+    except StrapError as error:
+        count = f"{len(active_units)} unit" if len(active_units) == 1 else f"{len(active_units)} units"
+        raise StrapError(f"{error}, one unit's share of {current_ma:g} mA over {count}") from None
     for net, share in net_current.items():
         check_strap(tech, "Metal2", TRACK, share, net)
         if share > tech.current_density("Via2") + 1e-12:
