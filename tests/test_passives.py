@@ -92,20 +92,26 @@ def test_cmim_record_rings_the_capacitors_with_dummies(tech):
 
 
 # CENTROIDS
-@pytest.mark.parametrize("name, first, second", [("rppd_array", "RA", "RB"), ("cmim_array", "CA", "CB")])
-def test_centroid_check_passes_the_arrays_and_fails_a_swapped_unit(tech, name, first, second):
+@pytest.mark.parametrize("name, first, second, moved", [("rppd_array", "RA", "RB", "RB"),
+                                                         ("cmim_array", "CA", "CB", "CA")])
+def test_centroid_check_passes_the_arrays_and_fails_a_moved_unit(tech, name, first, second, moved):
     layout, record = built(name)
+    array = f"centroid: {name}: {record['arrays'][0]['name']}:"
     failures, summaries = centroid.check(layout, layout.top_cell(), record, tech)
-    assert failures == [] and summaries[0].endswith("0.0 nm from the array's centre"), summaries
+    assert failures == [] and summaries == [f"{array} pass, worst pair {first} and {second} at 0.0 nm apart"]
 
-    # one unit of each device trades places in the record: both centroids move
-    devices = {device["name"]: device for device in record["devices"]}
-    one, other = devices[first]["instances"][0], devices[second]["instances"][0]
-    for key in ("row", "column", "slot", "centre"):
-        one[key], other[key] = other[key], one[key]
+    # One unit of a two-unit device moved by 3 dbu keeps its wiring and moves that device's
+    # centroid by 1.5 dbu, past the check's one.
+    device = next(device for device in record["devices"] if device["name"] == moved)
+    assert device["units"] == 2
+    point = db.DPoint(*device["instances"][0]["centre"])
+    cell = layout.cell(record["arrays"][0]["name"])
+    found = [instance for instance in cell.each_inst()
+             if instance.cell.name.startswith(("rppd", "cmim")) and instance.dbbox().contains(point)]
+    assert len(found) == 1
+    found[0].transform(db.Trans(db.Vector(3, 0)))
     failures, _ = centroid.check(layout, layout.top_cell(), record, tech)
-    assert any(f"device {first}'s centroid" in line for line in failures), failures
-    assert any(f"device {second}'s centroid" in line for line in failures), failures
+    assert failures == [f"{array} devices {first} and {second} have centroids 1.5 nm apart, more than 1 dbu (1 nm)"]
 
 
 # VALUES AGAINST HAND
