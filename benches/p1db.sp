@@ -9,6 +9,9 @@ LNA input 1 dB compression from coherent transients at the band centre
 .param pin_dbm=-40
 .csparam tone={(f_lo+f_hi)/2}
 
+* SPIRALS' R, printed with the figures: 0 at the model's band value, 1 held at its DC value
+.csparam spiral_r_dc={spiral_dc}
+
 * BLOCK AND LOADS
 Xdut rfin outp outn vdd 0 iref_test lna
 Vdd vdd 0 {vdd}
@@ -45,6 +48,7 @@ set tstart = "$&start"
 set tstop = "$&stop"
 set wr_singlescale
 set wr_vecnames
+print spiral_r_dc
 echo dbm tone_hz end_s file > p1db_sweep.txt
 
 * ONE TRANSIENT PER AVAILABLE POWER, THE SMALL-SIGNAL REFERENCE FIRST

@@ -3,6 +3,9 @@ LNA small-signal gain, match, reverse isolation and output balance
 .param lg=22.265n cb=10p
 .param forward=1
 
+* SPIRALS' R, printed with the figures: 0 at the model's band value, 1 held at its DC value
+.csparam spiral_r_dc={spiral_dc}
+
 * BLOCK AND LOADS
 Xdut rfin outp outn vdd 0 iref_test lna
 Vdd vdd 0 {vdd}
@@ -59,5 +62,6 @@ print imbalance_db
 print phase_error_deg
 print vin_ratio
 print centre_mhz
+print spiral_r_dc
 .endc
 .end

@@ -2,6 +2,7 @@
 
 usage: python3 benches/spiral_formulas.py NETLIST [NETLIST ...]
 """
+import math
 import re
 import sys
 from pathlib import Path
@@ -24,7 +25,10 @@ def spice_number(text, where):
     match = VALUE.fullmatch(text)
     if not match:
         raise BenchError(f"{where}: '{text}' is not a number")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
+    value = float(match.group(1)) * SCALE[match.group(2).lower()]
+    if not math.isfinite(value):
+        raise BenchError(f"{where}: '{text}' is out of range")
+    return value
 
 
 def lines(path):
@@ -70,10 +74,13 @@ def inductors(path):
             raise BenchError(f"{where}: no {', '.join(missing)}")
         w, s, d = (spice_number(values[key], where) * 1e6 for key in ("w", "s", "d"))
         turns = spice_number(values["nr_r"], where)
-        if turns != int(turns) or turns < 1:
+        if turns != int(turns):
             raise BenchError(f"{where}: nr_r = {values['nr_r']} is not a whole number of turns")
-        if min(w, s, d) <= 0:
-            raise BenchError(f"{where}: w, s and d must be above zero")
+        if turns < 1:
+            raise BenchError(f"{where}: nr_r = {values['nr_r']}: a spiral needs 1 turn or more")
+        for key, size in (("w", w), ("s", s), ("d", d)):
+            if not size > 0:
+                raise BenchError(f"{where}: {key} = {values[key]}: w, s and d must be above zero")
         found.append((tokens[0], w, s, d, int(turns)))
     return found
 
@@ -89,11 +96,16 @@ def main(paths):
             if not spirals:
                 raise BenchError(f"{path}: no {DEVICE} instance")
             for name, w, s, d, turns in spirals:
-                gap = formula_gap_pct(w, s, d, turns)
+                try:
+                    figures = [wheeler(w, s, d, turns), current_sheet(w, s, d, turns), formula_gap_pct(w, s, d, turns)]
+                except (ArithmeticError, ValueError):
+                    figures = [math.nan]
+                if not all(math.isfinite(value) for value in figures):
+                    raise BenchError(f"{path}: {name}: the formulas give no number for its w, s, d and nr_r")
+                first, second, gap = figures
                 print(
                     f"spiral: {path} {name} w {w:g} s {s:g} d {d:g} nr_r {turns}: modified Wheeler "
-                    f"{wheeler(w, s, d, turns) * 1e9:.4g} nH, current sheet {current_sheet(w, s, d, turns) * 1e9:.4g} nH, "
-                    f"gap {gap:.3g} %"
+                    f"{first * 1e9:.4g} nH, current sheet {second * 1e9:.4g} nH, gap {gap:.3g} %"
                 )
                 if worst is None or gap > worst:
                     worst = gap

@@ -104,6 +104,9 @@ INSIDE = [
     ("process_spec_rsblk_at_min.txt", SUBSTRATE, 37.5),
     ("process_spec_rsblk_at_max.txt", SUBSTRATE, 62.5),
     ("process_spec_no_row.txt", lambda kit: kit.temperature_coefficient("TopMetal1"), 3700e-6),
+    ("process_spec_t0_cites_other_note.txt", REFERENCE, 300),
+    ("process_spec_t0_cited_by_other_note.txt", REFERENCE, 300),
+    ("process_spec_tm1_above_tm2.txt", lambda kit: kit.temperature_coefficient("TopMetal1"), 3900e-6),
 ]
 
 

@@ -132,6 +132,7 @@ def rf_by_hand(values, p):
         "s12_max_db": max(s12), "imbalance_db": abs(20 * math.log10(abs(balance))),
         "phase_error_deg": 180 - abs(math.degrees(cmath.phase(balance))),
         "vin_ratio": abs(v["rfin"] / v["rfport"]), "centre_mhz": band(p)[7] / 1e6,
+        "spiral_r_dc": 0,    # the model's own setting, the spirals' band R
         "worst_gain": int(np.argmin(gains)), "worst_s11": int(np.argmax(s11)),
     }
 
@@ -160,7 +161,7 @@ def rf_case(request, tmp_path_factory):
 def test_rf_prints_its_figures_once(rf_case):
     _, printed, _ = rf_case
     assert set(printed) == {"gain_min_db", "ripple_db", "s11_max_db", "s12_max_db", "imbalance_db",
-                            "phase_error_deg", "vin_ratio", "centre_mhz"}
+                            "phase_error_deg", "vin_ratio", "centre_mhz", "spiral_r_dc"}
 
 
 def test_rf_figures_against_nodal_analysis(rf_case):

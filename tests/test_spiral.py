@@ -230,7 +230,19 @@ def test_outer_diameter_within_the_pcell_grid_steps(found, turns):
     spiral = found["spirals"][str(turns)]
     # the PCell adds 2 x GRID to the diameter at each further turn
     assert abs(spiral["outer"] - outer_diameter(w, s, d, turns)) <= 2 * (turns - 1) * GRID + 1e-6
-    assert spiral["outer"] == pytest.approx(spiral["faults"]["outer"])
+
+
+@pytest.mark.parametrize("turns", sorted(SIZES))
+def test_metal_box_from_the_geometry(found, turns):
+    # The octagon sits on the axis with its bottom edge 30 um above the IND box's, and one turn
+    # also draws its two 31 um leads on TopMetal2 below that edge.
+    w, s, d = SIZES[turns]
+    spiral = found["spirals"][str(turns)]
+    outer = d + 2 * turns * w + 2 * (turns - 1) * s
+    bottom = spiral["ind"][1] + 30
+    lead = 31 if turns == 1 else 0
+    expected = [-outer / 2, bottom - lead, outer / 2, bottom + outer]
+    assert spiral["metal_box"] == pytest.approx(expected, abs=2 * (turns - 1) * GRID + 1e-6)
 
 
 @pytest.mark.parametrize("turns", sorted(SIZES))
@@ -245,12 +257,22 @@ def test_track_lengths_against_the_model(found, turns, metal):
         assert drawn == pytest.approx(model, rel=LENGTH_TOLERANCE)
 
 
+# TopVia2 cuts by the PCell's pitch: cuts of 0.9 um at 1.06 um space, 0.5 um inside each edge of
+# the track, in a square array at each lead and two at each crossing
+CUTS = {1: 0, 2: 4 * 4 ** 2, 3: 6 * 4 ** 2, 9: 18 * 2 ** 2}
+
+
+def test_hand_cut_counts_follow_the_pitch():
+    for w, side in ((8.0, 4), (5.0, 2)):
+        assert side * 0.9 + (side - 1) * 1.06 + 1.0 <= w < (side + 1) * 0.9 + side * 1.06 + 1.0
+
+
 @pytest.mark.parametrize("turns", sorted(SIZES))
 def test_via_cuts_against_the_model(found, turns):
     w, _, _ = SIZES[turns]
     spiral = found["spirals"][str(turns)]
+    assert spiral["cuts"] == CUTS[turns]
     assert spiral["cuts"] == via_cuts(w) * via_arrays(turns)
-    assert spiral["faults"]["cuts"] == spiral["cuts"]
 
 
 @pytest.mark.parametrize("turns", sorted(SIZES))
@@ -288,8 +310,8 @@ def test_spiral_is_drawn_whole(found, turns):
         ("turns_float", "ValueError", ["turns = 3.0", "must be an integer"]),
         ("turns_text", "ValueError", ["turns = '3'", "must be an integer"]),
         ("turns_true", "ValueError", ["turns = True", "must be an integer"]),
-        ("w_garbled", "ValueError", ["w = nan is not a length"]),
-        ("d_garbled", "ValueError", ["d = inf is not a length"]),
+        ("w_garbled", "LengthError", ["w = nan is not a length"]),
+        ("d_garbled", "LengthError", ["d = inf is not a length"]),
         ("tie_odd", "ValueError", ["w = 5.82 um", "whole number 3", "must not be a whole number"]),
         ("tie_odd_one_turn", None, []),                   # one turn has no TopVia2
         ("tie_odd_two_turns", "ValueError", ["w = 5.82 um", "whole number 3"]),
@@ -473,7 +495,7 @@ def test_model_against_the_kits_estimate(found):
     kit_inductance = microns(estimate["lEstim"].replace("pH", "p")) * 1e-6
     kit_resistance = float(estimate["rEstim"].rstrip("m")) * 1e-3
     model_inductance = inductance(*geometry)
-    model_resistance = series_resistance(Tech(), *geometry, temperature=26.85, frequency=1.0)["total"]
+    model_resistance = series_resistance(Tech(), *geometry, temperature=26.85, frequency=0)["total"]
     print(f"inductor2 default: L {model_inductance * 1e12:.2f} pH against lEstim {kit_inductance * 1e12:.3f} pH, "
           f"R at DC {model_resistance * 1e3:.1f} mohm against rEstim {kit_resistance * 1e3:.1f} mohm")
     assert model_inductance == pytest.approx(kit_inductance, rel=0.25)

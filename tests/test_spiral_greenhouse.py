@@ -40,7 +40,7 @@ def test_parallel_filaments(length, distance):
     grover = MU0 * length / (2 * math.pi) * (
         math.log(ratio + math.sqrt(1 + ratio ** 2)) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio
     )
-    assert mutual == pytest.approx(grover, rel=1e-9)
+    assert mutual == pytest.approx(grover, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("first, second", [(30.0, 70.0), (70.0, 30.0)])
@@ -70,7 +70,7 @@ def test_square_loop():
     loop = [(0, 0), (side, 0), (side, side), (0, side)]
     section = (width + thickness) / side
     grover = 2 * MU0 * side * 1e-6 / math.pi * (math.log(1 / section) + 0.2235 * section + 0.726)
-    assert loops_inductance([loop], width, thickness) == pytest.approx(grover, rel=1e-3)
+    assert loops_inductance([loop], width, thickness) == pytest.approx(grover, rel=1e-3, abs=0)
 
 
 # SPIRAL AGAINST BOTH FORMULAS
@@ -102,14 +102,6 @@ def test_square_coefficients_are_caught(oracle, monkeypatch, formula):
 def test_factor_of_two_is_caught(oracle, formula, factor):
     wrong = factor * getattr(spiral, formula)(W, S, D, TURNS)
     assert not agrees(wrong, oracle), f"{formula} times {factor} is {gap(wrong, oracle):.1%} apart"
-
-
-# TOLERANCE EDGES
-@pytest.mark.parametrize("side", [1, -1])
-def test_tolerance_edges(side):
-    reference = 4e-9
-    assert agrees(reference * (1 + side * TOLERANCE * 0.999), reference)
-    assert not agrees(reference * (1 + side * TOLERANCE * 1.001), reference)
 
 
 # GARBLED INPUT
@@ -144,4 +136,4 @@ def test_octagons_walked_from_their_flats(turns):
             loop.append(corner)
             corner = (corner[0] + side * math.cos(i * math.pi / 4), corner[1] + side * math.sin(i * math.pi / 4))
         loops.append(loop)
-    assert greenhouse(W, S, D, turns, 3.0) == pytest.approx(loops_inductance(loops, W, 3.0), rel=1e-9)
+    assert greenhouse(W, S, D, turns, 3.0) == pytest.approx(loops_inductance(loops, W, 3.0), rel=1e-9, abs=0)

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from zebwire import pcell
-from zebwire.geometry import Box, boxes, region
+from zebwire.geometry import Box, boxes, lengths, region
 from zebwire.tech import Tech
 
 MU0 = 4e-7 * math.pi            # H/m
@@ -11,6 +11,7 @@ EPSILON0 = 8.8541878128e-12     # F/m
 SILICON_PERMITTIVITY = 11.9
 FREQUENCY = 897.5e6             # Hz, the band centre, where the skin-effect term is taken
 NOMINAL = 27.0                  # degC, ngspice's tnom, at which the model's R is given
+BYPASS = 1e6                    # R of the ladder's section over the reactance beside it under spiral_dc
 
 # S. S. Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", the octagonal
 # rows of Table I (modified Wheeler) and Table II (current sheet)
@@ -128,23 +129,55 @@ def temperature_coefficients(tech):
 
 
 def series_resistance(tech, w, s, d, turns, temperature=None, frequency=FREQUENCY):
-    """Ohm at 897.5 MHz and at temperature (degC, ngspice's tnom unless given), by part, with the
-    temperature coefficient of the whole (per K)."""
+    """Ohm at 897.5 MHz unless given (0 for DC) and at temperature (degC, ngspice's tnom unless
+    given), by part, with the temperature coefficient of the whole (per K)."""
     temperature = NOMINAL if temperature is None else temperature
     reference = tech.resistance_reference_temperature() - 273.15
     lengths = track_lengths(w, s, d, turns)
     parts = {
-        metal: tech.sheet_resistance(metal) * length / w * skin_factor(tech, metal, frequency)
+        metal: positive(tech.sheet_resistance(metal), f"{metal} sheet resistance") * length / w
+        * (skin_factor(tech, metal, frequency) if frequency else 1.0)
         for metal, length in lengths.items()
     }
     arrays = via_arrays(turns)
-    parts["TopVia2"] = arrays * tech.via_resistance("TopVia2") / via_cuts(w) if arrays else 0.0
+    cut = positive(tech.via_resistance("TopVia2"), "TopVia2 resistance per cut")
+    parts["TopVia2"] = arrays * cut / via_cuts(w) if arrays else 0.0
 
     coefficients = temperature_coefficients(tech)
     parts = {key: value * (1 + coefficients[key] * (temperature - reference)) for key, value in parts.items()}
     total = sum(parts.values())
     coefficient = sum(parts[key] * coefficients[key] for key in parts) / total
     return {"parts": parts, "total": total, "tc1": coefficient}
+
+
+def ladder(tech, w, s, d, turns):
+    """Elements of the series branch at 27 C: L1, then R1 at the DC value, then Rx beside Lx.
+
+    Rx beside Lx adds the band's skin-effect R at 897.5 MHz and a reactance of that R over the
+    ratio of 897.5 MHz to the section's corner, which L1 gives back, so the branch's L there is
+    the formulas' L. The corner sits at 897.5 MHz unless that reactance would take over half of
+    L, which only a spiral of Q under about 0.7 reaches. Rx and Lx take the same tc1, so the
+    section scales as a whole with temperature, and L1's own tc1 takes back the reactance it gains.
+    """
+    band = series_resistance(tech, w, s, d, turns)
+    direct = series_resistance(tech, w, s, d, turns, frequency=0)["total"]
+    total = inductance(w, s, d, turns)
+    omega = 2 * math.pi * FREQUENCY
+    excess = band["total"] - direct
+    ratio = max(1.0, 2 * excess / (omega * total))
+    section = excess * (1 + ratio ** 2) / ratio ** 2
+    reactance = excess / ratio
+    first = total - reactance / omega
+    return {
+        "L1": first,
+        "L1_tc1": -band["tc1"] * reactance / (omega * first),
+        "R1": direct,
+        "Rx": section,
+        "Lx": ratio * section / omega,
+        "ratio": ratio,
+        "band": band["total"],
+        "tc1": band["tc1"],
+    }
 
 
 # CAPACITANCE
@@ -187,17 +220,20 @@ def substrate(tech, w, s, d, turns):
 
 
 def lumped(tech, w, s, d, turns):
-    """Element values of the single pi section: L and R in series between the ports, Cs across
-    them, and at each port half of Cox in series with twice Rsub beside half of Csub."""
+    """Element values of the single pi section: L and R in series between the ports (R at 897.5 MHz
+    and at DC, and the ladder that joins them), Cs across them, and at each port half of Cox in
+    series with twice Rsub beside half of Csub."""
     lengths = track_lengths(w, s, d, turns)
     oxide = sum(plate_capacitance(tech, metal) * length * w for metal, length in lengths.items())
     crossing = turns * w * w * plate_capacitance(tech, "TopMetal2", "TopMetal1") if turns > 1 else 0.0
     silicon = substrate(tech, w, s, d, turns)
-    resistance = series_resistance(tech, w, s, d, turns)
+    series = ladder(tech, w, s, d, turns)
     return {
         "L": inductance(w, s, d, turns),
-        "R": resistance["total"],
-        "tc1": resistance["tc1"],
+        "R": series["band"],
+        "Rdc": series["R1"],
+        "tc1": series["tc1"],
+        "ladder": series,
         "Cs": crossing,
         "Cox": oxide,
         "Rsub": silicon["resistance"],
@@ -211,6 +247,11 @@ MODEL = """\
 * inductor2, lumped model of the SG13_dev octagonal spiral (LA, LB and the substrate under it).
 * Written by `python3 -m zebwire.primitives.spiral model` from the kit's ITF and process
 * specification; edit the generator, not this file.
+
+* spiral_dc = 1 holds every spiral's series R at its DC value at all frequencies, with the same
+* L at {frequency} MHz. A later .param spiral_dc = 1 in the deck sets it.
+.param spiral_dc = 0
+
 .subckt inductor2 la lb sub w=2u s=2.1u d=15.48u nr_r=1
 
 * geometry, um
@@ -227,12 +268,21 @@ MODEL = """\
 .param wheeler = {{{k1}*{mu0}*turns**2*mean/(1 + {k2}*fill)}}
 .param sheet = {{{mu0}*turns**2*mean*{c1}/2*(ln({c2}/fill) + {c3}*fill + {c4}*fill**2)}}
 
-* series resistance at {frequency} MHz and {nominal} C
-.param rupper = {{{rsq_upper}*upper/wu*{skin_upper}}}
-.param rlower = {{{rsq_lower}*lower/wu*{skin_lower}}}
+* series resistance at {nominal} C, at DC and at {frequency} MHz
+.param rupper = {{{rsq_upper}*upper/wu}}
+.param rlower = {{{rsq_lower}*lower/wu}}
 .param rvias = {{turns == 1 ? 0 : 2*turns*{rpv}/cuts}}
-.param rtotal = {{rupper + rlower + rvias}}
-.param coefficient = {{(rupper*{tc_upper} + rlower*{tc_lower} + rvias*{tc_vias})/rtotal}}
+.param rdc = {{rupper + rlower + rvias}}
+.param rband = {{rupper*{skin_upper} + rlower*{skin_lower} + rvias}}
+.param coefficient = {{(rupper*{skin_upper}*{tc_upper} + rlower*{skin_lower}*{tc_lower} + rvias*{tc_vias})/rband}}
+
+* ladder, rdc then rsection beside lsection, whose corner lies ratio times below {frequency} MHz
+.param inductance = {{(wheeler + sheet)/2}}
+.param excess = {{rband - rdc}}
+.param ratio = {{max(1, 2*excess/({omega}*inductance))}}
+.param rsection = {{excess*(1 + ratio**2)/ratio**2}}
+.param lsection = {{ratio*rsection/{omega}}}
+.param lband = {{excess/(ratio*{omega})}}
 
 * oxide, crossings and substrate
 .param cox = {{({cap_upper}*upper + {cap_lower}*lower)*wu}}
@@ -241,8 +291,10 @@ MODEL = """\
 .param rsub = {{{resistivity}/(4*radius)}}
 .param csub = {{4*{silicon}*radius}}
 
-L1 la mid {{(wheeler + sheet)/2}}
-R1 mid lb {{rtotal}} tc1={{coefficient}}
+L1 la ma {{inductance - lband}} tc1={{-coefficient*lband/(inductance - lband)}}
+R1 ma mb {{rdc}} tc1={{coefficient}}
+R4 mb lb {{spiral_dc == 0 ? rsection : {bypass}*excess/ratio}} tc1={{coefficient}}
+L2 mb lb {{spiral_dc == 0 ? lsection : lband}} tc1={{coefficient}}
 C1 la lb {{cs}}
 C2 la xa {{cox/2}}
 C3 lb xb {{cox/2}}
@@ -280,11 +332,13 @@ def model_text(tech=None):
         c3=number(CURRENT_SHEET["c3"]), c4=number(CURRENT_SHEET["c4"]),
         frequency=number(FREQUENCY / 1e6),
         nominal=number(NOMINAL),
+        omega=number(2 * math.pi * FREQUENCY),
+        bypass=number(BYPASS),
         rsq_upper=number(nominal(tech.sheet_resistance("TopMetal2"), "TopMetal2")),
         rsq_lower=number(nominal(tech.sheet_resistance("TopMetal1"), "TopMetal1")),
         skin_upper=number(skin_factor(tech, "TopMetal2")),
         skin_lower=number(skin_factor(tech, "TopMetal1")),
-        rpv=number(nominal(tech.via_resistance("TopVia2"), "TopVia2")),
+        rpv=number(nominal(positive(tech.via_resistance("TopVia2"), "TopVia2 resistance per cut"), "TopVia2")),
         tc_upper=number(coefficients["TopMetal2"]),
         tc_lower=number(coefficients["TopMetal1"]),
         tc_vias=number(coefficients["TopVia2"]),
@@ -303,11 +357,15 @@ def values(w, s, d, turns, tech=None):
     tech = tech or Tech()
     elements = lumped(tech, w, s, d, turns)
     quality = 2 * math.pi * FREQUENCY * elements["L"] / elements["R"]
+    series = elements["ladder"]
     return [
         f"w {w:g} um, s {s:g} um, d {d:g} um, nr_r {turns}, outer diameter {outer_diameter(w, s, d, turns):g} um",
         f"L {elements['L'] * 1e9:.4g} nH (modified Wheeler {wheeler(w, s, d, turns) * 1e9:.4g}, "
         f"current sheet {current_sheet(w, s, d, turns) * 1e9:.4g}, gap {formula_gap_pct(w, s, d, turns):.3g} %)",
-        f"R {elements['R']:.4g} ohm (tc1 {elements['tc1'] * 1e6:.0f} ppm/K), Q {quality:.3g}",
+        f"R {elements['R']:.4g} ohm at {FREQUENCY / 1e6:g} MHz, {elements['Rdc']:.4g} ohm at DC "
+        f"(tc1 {elements['tc1'] * 1e6:.0f} ppm/K), Q {quality:.3g}",
+        f"ladder L1 {series['L1'] * 1e9:.4g} nH, R1 {series['R1']:.4g} ohm, Rx {series['Rx']:.4g} ohm beside "
+        f"Lx {series['Lx'] * 1e9:.4g} nH (corner ratio {series['ratio']:.3g})",
         f"Cs {elements['Cs'] * 1e15:.4g} fF, Cox {elements['Cox'] * 1e15:.4g} fF, "
         f"Rsub {elements['Rsub']:.4g} ohm, Csub {elements['Csub'] * 1e15:.4g} fF",
     ]
@@ -380,9 +438,7 @@ def spiral(layout, name, w, s, d, turns, nets=None, tech=None):
         raise ValueError(f"{name}: turns = {turns!r}: the number of turns must be an integer")
     if turns < 1:
         raise ValueError(f"{name}: turns = {turns}: a spiral needs 1 turn or more")
-    for key, um in (("w", w), ("s", s), ("d", d)):
-        if isinstance(um, bool) or not isinstance(um, (int, float)) or not math.isfinite(um):
-            raise ValueError(f"{name}: {key} = {um!r} is not a length in um")
+    lengths(name, w=w, s=s, d=d)
     ratio = (w + VIA_MARGIN) / VIA_PITCH
     if turns > 1 and abs(ratio - round(ratio)) < 1e-6:
         raise ValueError(
