@@ -1,4 +1,3 @@
-import json
 import sys
 from pathlib import Path
 
@@ -6,6 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from zebwire import pcell  # noqa: E402
 from zebwire.cells import CELLS  # noqa: E402
+from zebwire.primitives.ringed import write  # noqa: E402
 
 
 def build(names, folder):
@@ -16,11 +16,8 @@ def build(names, folder):
             raise SystemExit(f"build: no test cell '{name}'; there are {', '.join(CELLS)}")
         layout = pcell.new_layout()
         cell, record = CELLS[name](layout)
-        for other in [c for c in layout.each_cell() if c.is_top() and c.cell_index() != cell.cell_index()]:
-            other.prune_cell()
-        layout.write(str(folder / f"{name}.gds"))
-        (folder / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
-        print(f"build: {folder / name}.gds")
+        gds, _ = write(layout, cell, record, folder)
+        print(f"build: {gds}")
 
 
 build([n for n in cells.split(",") if n], out)  # noqa: F821  (given with -rd)

@@ -5,10 +5,9 @@ from zebwire.primitives.guardring import guardring
 from zebwire.primitives.mirror import mirror
 from zebwire.primitives.passives import cmim_array, rppd_array
 from zebwire.primitives.rfnmos import rfnmos
+from zebwire.primitives.ringed import RING_CLEARANCE, ringed
 from zebwire.primitives.spiral import spiral
 from zebwire.tech import Tech
-
-RING_CLEARANCE = 1.0
 
 
 # LONE RFNMOS CELLS, minimum length unless given
@@ -122,45 +121,6 @@ MIRRORS = {
 }
 PAIR = {"w": 4.0, "l": 1.0, "units": 8, "rows": 2, "current_ma": 0.4,
         "nets": {"ga": "ga", "gb": "gb", "da": "da", "db": "db", "source": "s", "body": "vss"}}
-PIN = 1.0    # um of a column's top end that carries its pin
-
-
-def ringed(layout, name, inner, built, tech, well=None):
-    """inner placed at the origin of a new top cell inside a ptap1 ring, its columns pinned at their top.
-
-    With well, the net of inner's NWell, an ntap1 ring on that net goes around inner first.
-    """
-    top = layout.create_cell(name)
-    drawing = Drawing(layout, top, tech)
-    top.insert(pcell.db.DCellInstArray(inner.cell_index(), pcell.db.DTrans()))
-    rings = ["ptap1"]
-    if well is not None:
-        well_ring(layout, top, built, well, tech)
-        rings.insert(0, "ntap1")
-    content = Box.of(top.dbbox())
-    outer = guardring(layout, top, content.grown(RING_CLEARANCE), tech=tech)
-    width = snap((outer.width - content.width) / 2 - RING_CLEARANCE)
-    for net, (layer, box) in built["ports"].items():
-        drawing.pin(layer, Box(box.left, box.top - PIN, box.right, box.top), net)
-    drawing.pin("Metal1", Box(outer.left, outer.bottom, outer.right, outer.bottom + width), "vss")
-    record = {"cell": name, "rings": rings, "devices": built["devices"], "arrays": [built["array"]]}
-    return top, record, outer, width
-
-
-def well_ring(layout, top, built, net, tech):
-    """An ntap1 ring on net around what top holds, in one NWell with the array's, its strap
-    joined to the array's rails."""
-    content = Box.of(top.dbbox())
-
-    # The rails' own ntap1 draw nBuLay out to the array's edge, so the ring's nBuLay is kept
-    # the same-net nBuLay space (NBL.b) away from theirs.
-    gap = snap(tech.drc_rule("NBL_b") + tech.rule("NW_e"), up=True)
-    outer = guardring(layout, top, content.grown(gap), tech=tech, kind="ntap1", net=net)
-    width = snap((outer.width - content.width) / 2 - gap)
-    drawing = Drawing(layout, top, tech)
-    drawing.rect("NWell", outer.grown(tech.rule("NW_e")))
-    for rail in built["rails"]:
-        drawing.rect("Metal1", Box(outer.left + width, rail.bottom, outer.right - width, rail.top))
 
 
 def mirror_cell(name):
@@ -168,21 +128,14 @@ def mirror_cell(name):
         tech = tech or Tech()
         inner, built = mirror(layout, f"{name}_array", tech=tech, **MIRRORS[name])
         well = MIRRORS[name]["nets"]["body"] if MIRRORS[name]["kind"] == "pmosHV" else None
-        top, record, outer, width = ringed(layout, name, inner, built, tech, well=well)
-        if MIRRORS[name]["nets"]["source"] == "vss":
-            # the sources are the substrate's net, so every rail runs on to the ring
-            drawing = Drawing(layout, top, tech)
-            for rail in built["rails"]:
-                drawing.rect("Metal1", Box(outer.left + width, rail.bottom, outer.right - width, rail.top))
-        return top, record
+        return ringed(layout, name, inner, built, well=well, tech=tech)
     return draw
 
 
 def pair_cell(layout, tech=None):
     tech = tech or Tech()
     inner, built = diffpair(layout, "diffpair_array", tech=tech, **PAIR)
-    top, record, _, _ = ringed(layout, "diffpair", inner, built, tech)
-    return top, record
+    return ringed(layout, "diffpair", inner, built, tech=tech)
 
 
 # PASSIVE ARRAYS
@@ -198,27 +151,14 @@ def rppd_cell(layout, tech=None):
     """The resistor array in a ptap1 ring, which also ties the bodies' substrate and the dummies."""
     tech = tech or Tech()
     inner, built = rppd_array(layout, "rppd_array_units", tech=tech, **RPPD)
-    top, record, outer, width = ringed(layout, "rppd_array", inner, built, tech)
-    drawing = Drawing(layout, top, tech)
-    for bar in built["ties"]:
-        if bar.left < 0:
-            drawing.rect("Metal1", Box(outer.left + width, bar.bottom, bar.right, bar.top))
-        else:
-            drawing.rect("Metal1", Box(bar.left, bar.bottom, outer.right - width, bar.top))
-    return top, record
+    return ringed(layout, "rppd_array", inner, built, tech=tech)
 
 
 def cmim_cell(layout, tech=None):
     """The capacitor array alone: no device of it touches the substrate, so it has no ring."""
     tech = tech or Tech()
     inner, built = cmim_array(layout, "cmim_array_units", tech=tech, **CMIM)
-    top = layout.create_cell("cmim_array")
-    drawing = Drawing(layout, top, tech)
-    top.insert(pcell.db.DCellInstArray(inner.cell_index(), pcell.db.DTrans()))
-    for net, (layer, box) in built["ports"].items():
-        drawing.pin(layer, Box(box.left, box.top - PIN, box.right, box.top), net)
-    record = {"cell": "cmim_array", "rings": [], "devices": built["devices"], "arrays": [built["array"]]}
-    return top, record
+    return ringed(layout, "cmim_array", inner, built, net=None, tech=tech)
 
 
 CELLS = {

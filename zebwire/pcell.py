@@ -87,7 +87,7 @@ def place(layout, name, **params):
     # The kit's PCell wrapper prints a Python error raised part-way through drawing and keeps the
     # half-drawn cell, so its printout is caught here and the cell is refused.
     printed = io.StringIO()
-    with contextlib.redirect_stdout(printed):
+    with contextlib.redirect_stdout(printed), freed_once():
         cell = layout.create_cell(name, LIBRARY, params)
     text = printed.getvalue()
     if "ERROR" in text:
@@ -99,6 +99,32 @@ def place(layout, name, **params):
     if cell is None:
         raise PCellError(f"{LIBRARY} did not draw {name} with {params}")
     return cell
+
+
+@contextlib.contextmanager
+def freed_once():
+    """The kit's cni Box.destroy made silent for a box that is already destroyed.
+
+    The kit's rf MOS PCells merge each of their shape lists with dbLayerOrList, which destroys
+    the list's first shape, and then destroy every shape of the list again. The second call does
+    nothing but print "Box.destroy: already destroyed!" through KLayout's logger, four times for
+    every rfnmosHV variant that we draw, so it is skipped here.
+    """
+    try:
+        from cni.box import Box as KitBox
+    except ImportError as error:
+        raise PCellError(f"cannot load the kit's cni module ({error}): {HOW_TO_LOAD}") from None
+    destroy = KitBox.destroy
+
+    def once(box):
+        if not box.box._destroyed():
+            destroy(box)
+
+    KitBox.destroy = once
+    try:
+        yield
+    finally:
+        KitBox.destroy = destroy
 
 
 # KIT TRAPS
