@@ -37,7 +37,7 @@ XMr2_1 rtop vcas rcasc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XMr2_2 rtop vcas rcasc vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XMr1_1 rcasc rtop rsource vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
 XMr1_2 rcasc rtop rsource vss sg13_hv_nmos w=5u l=0.45u ng=1 rfmode=1
-XRr rsource vss vss rppd w=2u l=0.7732u
+XRr rsource vss vss rppd w=4u l=1.135u
 XCr rtop vss cap_cmim w=36.46u l=36.46u
 XRb rtop rfin vss rppd w=1u l=115.8u
 

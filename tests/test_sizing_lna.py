@@ -103,6 +103,24 @@ def test_rppd_length_round_trip(resistance, width):
     assert netlist.rppd_resistance(netlist.rppd_length(resistance, width), width) == pytest.approx(resistance)
 
 
+@pytest.mark.parametrize("resistance, width", [
+    (200.0, 1.0),     # 0.5 um long at 1 um wide is 199.2 ohm
+    (150.0, 2.0),     # heads take under half at 1 um, but it would be shorter than 0.5 um
+    (99.9, 2.0),      # 0.5 um long at 2 um wide is 99.81 ohm
+    (99.7, 4.0),
+])
+def test_rppd_width_keeps_heads_under_half_and_the_least_length(resistance, width):
+    assert netlist.rppd_width(resistance) == width
+    assert netlist.rppd_length(resistance, width) >= 0.5
+
+
+def test_replica_source_resistor_follows_the_dc_resistance_of_ls():
+    # Ls of 3 turns of 8 um at d 191.2 um: 3.80 ohm at DC against 5.63 ohm at 897.5 MHz, and the
+    # replica's two fingers against M1's 48 scale it by 24
+    chosen, _ = point.read()
+    assert netlist.source_match(chosen) == pytest.approx(3.80 * 24, rel=0.005)
+
+
 def test_rppd_too_short_for_its_heads_is_refused():
     with pytest.raises(ValueError, match="heads alone"):
         netlist.rppd_length(60.0, 1.0)

@@ -108,11 +108,14 @@ def spiral_d(target, turns, w, s=SPIRAL_SPACE):
 
 
 def rppd_width(resistance, widths=(1.0, 2.0, 4.0, 10.0)):
-    """The narrowest of widths (um) whose two heads take at most half of the resistance."""
+    """The narrowest of widths (um) whose two heads take at most half of the resistance and whose
+    length is at least the kit's least rppd length."""
+    least = kit().rule("rppd_minL")
     for width in widths:
-        if 2 * RPPD_HEAD / (width * 1e-6) <= resistance / 2:
+        if 2 * RPPD_HEAD / (width * 1e-6) <= resistance / 2 and rppd_length(resistance, width) >= least - 1e-9:
             return width
-    raise ValueError(f"rppd of {resistance:g} ohm: its heads take over half of it at every width up to {widths[-1]:g} um")
+    raise ValueError(f"rppd of {resistance:g} ohm: at every width up to {widths[-1]:g} um its heads take over half "
+                     f"of it or it is shorter than {least:g} um")
 
 
 @functools.cache
@@ -122,7 +125,7 @@ def kit():
 
 def source_match(point):
     """The replica's source resistor: Ls's DC resistance scaled by the mirror ratio, so both sources sit alike."""
-    series = spiral.series_resistance(kit(), LS_WIDTH, SPIRAL_SPACE, point.ls_d, point.ls_turns)["total"]
+    series = spiral.series_resistance(kit(), LS_WIDTH, SPIRAL_SPACE, point.ls_d, point.ls_turns, frequency=0)["total"]
     return series * point.m1_fingers / point.replica_fingers
 
 
