@@ -9,8 +9,9 @@ its severity, what the plan now does about it, and the test or run that will cat
 back. DR1 to DR11 come from the review's first table, DR12 to DR16 from its section Second look
 at the fixes, and DR17 from its section Found by probe after the review. DR18 and DR19 come from
 the issue "Cases from a second review of the plan", which read the plan against the
-specification without simulation. The figures are the review's hand and probe values, kept where
-a test needs them.
+specification without simulation. DR20 to DR23 come from the review's section Found at the review
+of the first primitives, and DR24 to DR28 from its section Review of the changes for DR20 to
+DR23. The figures are the review's hand and probe values, kept where a test needs them.
 
 DR10 and DR18 are covered by tests of the spiral model, and DR11 by the tests of the centroid
 check and its planted fault. The rows that the LNA's sizing, schematic, bias chain and RF benches
@@ -38,9 +39,10 @@ every other row names the issue that will build its test or run.
        taken from simulation, never assumed, and must stay at or below 5.8 mA. The replica is
        cascoded to M1's drain voltage.
      - The op bench on the schematic at the nine lock points, in ``signoff run
-       signoff/lna.toml`` (signoff 1.6c, 2026-12-24): 5.68 mA at worst (ff, -40 °C). The
-       crossings run (``python3 -m zebwire.sizing.crossings``, 2026-12-24): ff with bcs at
-       125 °C gives 5.64 mA, and ss with bcs gives 6.19 to 6.27 mA, a listed miss in
+       signoff/lna.toml`` (signoff 1.6c, 2026-12-24, with the spiral model's DC ladder):
+       5.67 mA at worst (ff, 125 °C). The crossings run (``python3 -m zebwire.sizing.crossings``,
+       2026-12-24, the same schematic): ff with bcs at 125 °C gives 5.67 mA, and ss
+       with bcs gives 6.20 to 6.25 mA, a listed miss in
        signoff/pending (zebwire:crossings). The tempco bench in the same sign-off run: 0.52,
        1.13 and 1.47 % at tt, ss and ff.
    * - DR2
@@ -160,13 +162,13 @@ every other row names the issue that will build its test or run.
      - minor
      - The tolerance is one database unit.
      - tests/test_centroid_check.py: one unit of a 4 by 4 array of two 8-unit devices traded
-       with its neighbour fails both devices at pitch/8 (test_unit_swapped_with_its_neighbour_fails),
-       a device 1 database unit off passes and 2 or the square root of 2 units off fails, and
-       one unit moved by (3, 4) database units in five passes at exactly 1 unit. The fault
-       mirror_n_off_centroid of signoff/primitives.toml trades mirror_n's input unit with its
-       neighbour, and the check fails it at 3280 nm (one pitch) in ``signoff run
-       signoff/primitives.toml`` (signoff 1.6c, 2026-12-24). The same fault on the LNA waits
-       for its layout.
+       with its neighbour moves each device pitch/8 the other way, and the check fails the pair
+       at pitch/4 apart (test_unit_swapped_with_its_neighbour_fails). A device 1 database unit
+       off passes, 2 or the square root of 2 units off fails, and one unit moved by (3, 4)
+       database units in five passes at exactly 1 unit. The fault mirror_n_off_centroid of
+       signoff/primitives.toml trades mirror_n's input unit with its neighbour, and the check
+       fails it with the two centroids 4100 nm apart (a pitch and a quarter) in ``signoff run
+       signoff/primitives.toml`` (2026-12-24). The same fault on the LNA waits for its layout.
    * - DR12
      - At the 4.90 mA split no point meets hot NF and P1dB together. The best NF is 3.57 to
        3.74 dB at ss and 125 °C, with the pair gate swinging 0.84 V at -20 dBm and 5.4 dB of
@@ -281,6 +283,112 @@ every other row names the issue that will build its test or run.
        (lna_ctat_self_biased): op still finds it running, and the ramps at -40 °C leave it off.
        That fault and the start-up branch removed (lna_startup_removed) both failed the bench in
        ``signoff run signoff/lna.toml`` (2026-12-24).
+   * - DR20
+     - The centroid check took each unit's device from the record, not from the drawing. A unit
+       whose drain via is moved onto the other device's track (mirror_n's M0 and M1 swapped by
+       wiring, 3.28 µm of centroid error) passed, and so did every one of 12 such swaps in a
+       random draw of 60 faults on mirror_n, mirror_p and diffpair.
+     - major
+     - The check extracts the cell in klayout.db and traces each unit's gate and both sides
+       through contacts, Metal1, Via1, Metal2, Via2 and Metal3 (on to TopMetal2 for the
+       passives) to the labelled pins. The record only says which devices to expect, with
+       their nets and unit counts.
+     - tests/test_centroid_check.py: an output unit with its drain on the input track fails
+       (test_output_unit_with_its_drain_on_the_input_track_fails), and so does a pair unit with
+       the other side's gate. The planted patch mirror_n_drain_swapped of
+       signoff/primitives.toml moves one output unit's drain Via1 of mirror_n onto the input
+       track, and the check fails it with two input units drawn against the record's one (our
+       run of the patched build, 2026-12-24; signoff's faults item in the CI run). The random
+       draw with a new seed was not run again.
+   * - DR21
+     - The check measured every device against the centre of the bounding box of the channels
+       it found, so one unit moved outward moved the reference. One M1 unit of mirror_n moved 3
+       dbu (M1's centroid 0.75 dbu off) failed and blamed M0, an end dummy moved 3 dbu failed,
+       the lone M0 moved 2 dbu up passed, and two diffpair units moved 0.501 µm in opposite
+       directions (centroid kept) failed with "no drawn channel holds it".
+     - major
+     - Each device's centroid is the mean of its own units' channel centres, the devices are
+       judged against each other in pairs, and dummies are matched but not judged.
+     - tests/test_centroid_check.py, the four cases drawn (test_one_output_unit_moved_three_units_up_passes,
+       test_end_dummy_moved_three_units_passes, test_lone_input_unit_moved_two_units_up_fails,
+       test_two_pair_units_moved_apart_with_their_centroid_kept_pass), and the first three again on
+       the built mirror_n with its PCell instance moved (test_built_mirror_with_one_unit_moved).
+   * - DR22
+     - The spiral model gave its series R the skin factor of 897.5 MHz at every frequency, so its
+       DC resistance was 1.49 times the drawn DC resistance (spiral_ls 4.96 against 3.34 Ω by
+       hand), and the one-sided skin formula at t/δ near 1 probably overstates the band loss
+       too. A tank whose loss is overstated is sharper on silicon than in simulation.
+     - major
+     - The model's series branch is L1, then R1 at the drawn DC value, then Rx beside Lx, which
+       adds the band's skin-effect R at 897.5 MHz, and L1 gives back the reactance that the
+       section adds there. Every resistor carries the metals' weighted tc1. The global parameter
+       spiral_dc = 1 holds R at its DC value at every frequency.
+     - tests/test_spiral_model.py: R at 1 kHz within 2 % of the hand value from the drawn track
+       lengths (spiral_ls 3.371 against 3.335 Ω), at 897.5 MHz equal to the band value, and
+       with spiral_dc = 1 equal to the DC value in the band
+       (test_resistance_at_dc_is_the_drawn_value, test_resistance_in_the_band_is_the_skin_effect_value,
+       test_dc_setting_holds_the_dc_value_in_the_band), and every resistor of the series branch
+       with tc1. The LNA's rf and p1db benches at the DC value: DR27.
+   * - DR23
+     - The spirals' pending rows said that signoff cannot take them even with our extraction,
+       because Magic counts the spiral's own metal as wiring capacitance (53.3 fF in spiral_ls)
+       and the model carries it as Cox. That metal does hold that capacitance, and the command
+       is right to ask for it.
+     - minor
+     - Our extraction will write the spiral metal's capacitance into the extracted netlist
+       through the substrate network (DR24, DR25), so nothing is counted twice or lost. The
+       two pending rows now wait for our extraction and no longer blame the command.
+     - signoff's pex and spec items of spiral_ls and spiral_ld passing on our extracted netlist,
+       which a later issue (our extraction, first part) builds.
+   * - DR24
+     - The extracted inductor2 cannot drop Cox while the schematic's keeps it, because one model
+       file serves every simulation. Kept, Ld's drain node gets 55 fF twice; removed, the
+       schematic simulations lose it; renamed, the netlist may no longer match.
+     - major
+     - A model parameter, on by default, turns the model's oxide and substrate branches off, and
+       our extraction sets it.
+     - The port admittance of spiral_ls at 897.5 MHz in both forms, and ``signoff run --only
+       lvs,pex`` on spiral_ls, in a later issue (our extraction, first part).
+   * - DR25
+     - Written straight to the substrate node, the track's capacitance skips Rsub, so each Ld
+       port loses a 10.1 kΩ loss branch and the extracted gain reads about 0.3 dB optimistic. The
+       kit's deck also cuts the metal under IND out of its nets, so an extraction that takes its
+       net shapes from the deck finds no track.
+     - major
+     - The track is taken from the drawing, split half to each port into nodes of their own that
+       reach the substrate through explicit Rsub and Csub.
+     - The same admittance test, in a later issue (our extraction, first part).
+   * - DR26
+     - A current-density check that calls the generator's own sizing passes a wrong LEF entry, a
+       missing margin or a wrong current share, because it repeats the generator's arithmetic.
+     - major
+     - The check shares only the LEF reader, computes the need without margin, takes widths and
+       cuts from the drawing and, on the LNA, currents from the op bench.
+     - The sizing module against hand values from the LEF and a planted narrowed strap, in a
+       later issue (router and current-density check).
+   * - DR27
+     - At the spiral's DC R the tank is sharpest (the spiral_ld test cell's 20.0 against 28.3 Ω),
+       which is where P1dB at ff and -40 °C fails, so gain and ripple alone are no bound there.
+     - major
+     - Gain, ripple, the greatest gain and P1dB are also run with both spirals at their DC R
+       (spiral_dc = 1).
+     - ``signoff sim signoff/lna.toml rf p1db --schematic --samples 0`` at the nine points with
+       ``--at spiral_dc=0`` and ``--at spiral_dc=1`` (2026-12-24). At the DC value the least gain
+       is 19.81 dB (ss 125 °C), the ripple at most 0.93 dB (ss -40 °C), the greatest gain
+       24.27 dB (ff -40 °C) and S11 at most -14.59 dB, all within the rows. P1dB misses at
+       -40 °C: -20.33 dBm at ss, -20.29 dBm at tt and -20.18 dBm at ff, against -19.72 dBm at
+       worst at the band value. The miss is a row of signoff/pending
+       (zebwire:lna:p1db-at-dc-r), and the LNA design notes give every figure.
+   * - DR28
+     - A unit matched on one net only would misread every output unit of a mirror, whose gates
+       all reach the input's drain, and a device with no unit was skipped.
+     - minor
+     - Units are matched on the gate and both sides together, and an unmatched unit or an
+       expected device with no unit fails.
+     - tests/test_centroid_check.py: a record device that has no drawn unit fails
+       (centroid_row_device_without_unit.json), and so does a unit whose drain reaches no
+       expected device (test_unit_whose_drain_reaches_no_expected_device_fails) and a unit
+       whose source reaches its drain net.
 
 Not covered by the review
 -------------------------

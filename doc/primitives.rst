@@ -1,6 +1,80 @@
 Layout primitives
 =================
 
+Calling the library
+-------------------
+
+Every primitive runs inside ``klayout -zz -r`` with KLAYOUT_PATH set as README.md says, draws
+into a layout from ``zebwire.pcell.new_layout()``, and returns its new cell with a dict of what
+it built. Lengths are floats in um, currents floats in mA, counts integers and nets strings. Only
+``zebwire.pcell.place`` takes the kit's length strings such as ``'2u'``, and ``pcell.length``
+turns a float in um into one. Every primitive refuses a length that is not a number, a string
+such as ``'2u'`` included, with a message that names the parameter and the unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - call
+     - units
+     - returns
+   * - ``pcell.place(layout, name, **params)``
+     - params as the PCell declares them, lengths as strings (``'2u'``), counts as integers
+     - the PCell variant
+   * - ``rfnmos.rfnmos(layout, name, w, l, finger_width, current_ma, nets=None,
+       gate_side="bottom", labels=True, tech=None)``
+     - w (total), l and finger_width in um, current_ma in mA
+     - cell, and record, ports, rings, ring_width
+   * - ``guardring.guardring(layout, cell, box, width=None, tech=None, kind="ptap1", net=None)``
+     - box (the inner edge) and width in um, the kind's least width if None
+     - the ring's outer Box
+   * - ``mirror.mirror(layout, name, kind, w, l, ratio, nets, current_ma, rows=None,
+       scale=True, tech=None)``
+     - w and l of a unit in um, ratio in units, current_ma (all devices) in mA
+     - cell, and devices, array, ports, rails
+   * - ``diffpair.diffpair(layout, name, w, l, units, nets, current_ma, rows=1, tech=None)``
+     - w and l of a unit in um, units of each side, current_ma in mA
+     - cell, and devices, array, ports, rails
+   * - ``passives.rppd_array(layout, name, w, l, resistors, tie, rows=None, current_ma=0.1,
+       exits=None, tech=None)``
+     - w and l of a unit in um, current_ma (the most of any resistor) in mA
+     - cell, and devices, array, ports, ties
+   * - ``passives.cmim_array(layout, name, size, capacitors, tie, rows=None, exits=None,
+       tech=None)``
+     - size (a unit's side) in um
+     - cell, and devices, array, ports
+   * - ``spiral.spiral(layout, name, w, s, d, turns, nets=None, tech=None)``
+     - w, s and d (inner diameter, flat to flat) in um
+     - cell, and record, ports, drawn
+   * - ``ringed.ringed(layout, name, inner, built, net="vss", well=None, tech=None)``
+     - inner and built as an array primitive returns them, net and well net names
+     - top cell, record
+   * - ``ringed.write(layout, cell, record, folder)``
+     -
+     - the paths of NAME.gds and NAME.json
+
+An array of ``mirror``, ``diffpair``, ``rppd_array`` or ``cmim_array`` is finished by one call
+of ``zebwire.primitives.ringed.ringed``, which places it at the origin of a new top cell and
+draws what verification needs around it:
+
+- A ptap1 ring on net (vss unless given), 1 um clear of the array, with that net's pin on the
+  bottom side of its strap. The nmosHV and rppd bodies are the substrate that this ring ties,
+  so their body net must be net.
+- For a pmosHV array, an ntap1 ring on well inside it, in one NWell with the array's, as
+  described under guardring. well must be the pmosHV body net and differ from net.
+- The source rails run on Metal1 to the ring whose net is the array's source net. mirror_n's
+  rails join its ptap1 ring on vss, mirror_p's join its ntap1 ring on vdd, and the pair's source
+  s joins neither. An rppd array's tie bars join its ptap1 ring.
+- A pin on the top 1 um of every column that the array returns as a port.
+- The record, with the cell's name, its rings from the inside out, the devices and the array.
+
+With net None no ring is drawn, which is refused unless every device is off the substrate (a
+cmim array). A pmosHV array without well, well given for an array without pmosHV, and a body
+net that is not the ring's are refused with the parameter, its value and the net it must be.
+``ringed.write`` prunes every other top cell of the layout and writes the cell and its record as
+NAME.gds and NAME.json side by side, the pair that our checks read. The test cells of the arrays
+are made by these two calls, and they came out equal to what the earlier code in the test cells
+drew (a layout XOR of every layer, the labels and the records of all eleven cells).
+
 PCell placement
 ---------------
 
@@ -149,8 +223,8 @@ a grid of rows, with a dummy at each end of every row, and route them the same w
 (``zebwire.primitives.unitarray``):
 
 - Each unit's source stripe runs down on Metal1 to a source rail under its row. For pmosHV the
-  rail is an ntap1 strip 1 um tall, so it is also the well tie, and one NWell covers the whole
-  array.
+  rail lies on an ntap1 strip of its own height, so it is also the well tie, and one NWell covers
+  the whole array. A pmosHV body that is not the source net is refused.
 - Each unit's drain stripe runs down on Metal1 across every drain track of its row, and one
   Via1 joins it to its own net's track. The tracks are Metal2 over the whole row, and each one
   continues to a Metal3 column of its net at the west or east side of the array. The columns
@@ -163,10 +237,40 @@ a grid of rows, with a dummy at each end of every row, and route them the same w
 - Neighbouring units lie closer than the kit's thick-oxide and pSD spacing, so each row gets one
   ThickGateOx box (and for pmosHV one pSD box) over all its units.
 
-The order of the tracks turns over from one row to the next. Rails, columns and tracks are sized
-from the DCCURRENTDENSITY of the kit's tech LEF for the current that the caller gives, shared
-among the devices by their units, and one Via2 cut per track is held to its rating. The PCell's
-own 0.16 um Metal1 stripe limits one unit to 0.16 mA.
+The order of the tracks turns over from one row to the next. The current that the caller gives
+is shared among the devices by their units, and each conductor that carries it is either sized
+or checked from the DCCURRENTDENSITY of the kit's tech LEF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - conductor
+     - width
+     - current
+   * - source rail of each row (Metal1)
+     - sized, at least 0.6 um for nmosHV and 1 um for pmosHV, whose ntap1 nBuLay fails NBL.a
+       when shorter
+     - the whole current
+   * - source column at each side (Metal2)
+     - sized, at least 0.5 um
+     - the whole current
+   * - net column (Metal3)
+     - sized, at least 0.5 um
+     - the whole current
+   * - drain track (Metal2)
+     - 0.3 um, checked
+     - its net's share
+   * - Via2 cut from a drain track to its column
+     - one cut, checked
+     - its net's share
+   * - the PCell's source stripe (Metal1)
+     - 0.16 um, checked
+     - one unit's share
+
+Gate tracks carry no DC current. A current that a checked conductor cannot carry is refused with
+the net, the current, the width and what that width carries, and a stripe's refusal adds the
+array's current and its number of units. With this kit one Via2 cut (0.4 mA) binds before a
+drain track (0.6 mA), and the stripe limits one unit to 0.16 mA.
 
 ``zebwire.primitives.mirror.mirror`` takes the units of the input and of each output as a ratio,
 such as (1, 4) or (1, 1, 2). The input's drain is also the common gate. The units are placed
@@ -191,24 +295,55 @@ Centroid check
 ~~~~~~~~~~~~~~
 
 ``zebwire.checks.centroid`` reads a cell's layout and its record and judges every array that the
-record lists. It finds each unit's drawn channel (Activ and GatPoly, flattened and merged), and a
-recorded unit is found when one drawn channel holds the unit's recorded centre. The array's
-centre is the centre of the bounding box of all its units' channels, dummies included, and each
-device's centroid is the mean of the centres of its drawn channels. The cell fails when a
-device's centroid lies more than one database unit from the array's centre, when a recorded unit
-is not drawn, when a drawn channel inside the array's outline belongs to no recorded unit, or
-when two units claim one channel. The sums are kept in doubled database units as fractions, so a
-device exactly one unit off passes. Every run prints each array's worst device and its offset in
-nm. A missing or garbled record or layout, an outline that holds no channel, and a kit file that
-cannot be read mean the check cannot run, which exits with 2 and is never a pass.
+record lists. It takes from the record only the devices to expect, their nets and their unit
+counts, and finds every unit from the drawing. The cell is extracted flat in klayout.db, from
+diffusion (Activ less GatPoly, so that a channel's two sides stay two nets) and poly through the
+contacts, vias and metals up to TopMetal2, MIM and Vmim, with the labels of each metal's pin and
+text purposes. Each channel (Activ and GatPoly), resistor body (PolyRes) or MIM plate inside the
+array's box is a unit, and it is traced to the labels that it reaches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit
+     - traced
+     - matched to the device whose nets are
+   * - MOS
+     - the gate, and each of the two diffusion sides
+     - G, and D and S in either order
+   * - rppd
+     - the net of its body, which conducts between its heads, so that a series chain reads end
+       to end
+     - A and B
+   * - cmim
+     - the top plate (through Vmim) and the Metal5 bottom plate
+     - PLUS and MINUS
+
+A unit is matched on all its terminals together, because in a mirror every gate reaches the
+input's drain. Dummies are matched the same way, on the source or tie net. The cell fails where a
+terminal reaches no label or two (a short), where a unit matches no expected device, where an
+expected device has no unit or another count of units than the record gives, and where a resistor
+head is open or a resistor unit is shorted across its heads (found by a second extraction in which
+the bodies do not conduct). Each device's centroid is the mean of its own units' channel centres,
+and the cell fails where the centroids of any two judged devices lie more than one database unit
+apart. Dummies are not judged. The sums are kept in doubled database units as fractions, so two
+devices exactly one unit apart pass. Every run prints each array's worst pair and its distance in
+nm. A missing or garbled record or layout, an array with fewer than two devices to judge, two
+devices with the same nets, a box that holds no unit, and a kit file that cannot be read mean the
+check cannot run, which exits with 2 and is never a pass.
 
 The tolerance is one database unit because one of N units moved by one slot shifts its device's
-centroid by only pitch/N. Dummies are part of the outline but are not judged themselves.
+centroid by only pitch/N. Labels are matched by their text, so two pieces of metal that carry the
+same label count as one net, and an open between them is not seen by this check (LVS sees it).
 
-``make check`` runs the check on mirror_n, mirror_p, diffpair, rppd_array and cmim_array. Its planted case is the fault
-mirror_n_off_centroid of signoff/primitives.toml, a patch in tests/faults/ that trades mirror_n's
-input unit with its west neighbour. The check fails it with the input device 3280 nm (one pitch)
-and the output device 820 nm off.
+``make check`` runs the check on mirror_n, mirror_p, diffpair, rppd_array and cmim_array. Two
+planted faults of signoff/primitives.toml, patches in tests/faults/, must fail it on mirror_n:
+
+- mirror_n_off_centroid trades the input unit with its west neighbour, which moves the input device
+  one pitch (3280 nm) and the output device a quarter pitch the other way, so the two centroids lie
+  4100 nm apart.
+- mirror_n_drain_swapped moves one output unit's drain Via1 onto the input's track, so that unit is
+  drawn as a second input unit, and the drawing holds two input units against the record's one.
 
 passives
 --------
@@ -310,11 +445,12 @@ The model is one pi section:
        Table I and Table II of Mohan et al., "Simple Accurate Expressions for Planar Spiral
        Inductances", with d the inner diameter and d + 2 nr_r w + 2 (nr_r - 1) s the outer one
    * - R, in series with L
-     - sheet resistance times track length over w for TopMetal2 and TopMetal1, each times the
+     - at DC, sheet resistance times track length over w for TopMetal2 and TopMetal1, and the
+       TopVia2 arrays in series at 1.1 ohm per cut. At 897.5 MHz, each metal's part times the
        skin-effect factor of Yue and Wong, "Physical Modeling of Spiral Inductors on Silicon",
-       section II, at 897.5 MHz, and the TopVia2 arrays in series at 1.1 ohm per cut. tc1 is
-       TC1RSTM2 and TC1RSTM1 of section 2.13 of the process specification, about the T0 of
-       its note A.af, weighted by each part's share of R
+       section II. A ladder joins the two (below). tc1 is TC1RSTM2 and TC1RSTM1 of section 2.13
+       of the process specification, about the T0 of its note A.af, weighted by each part's
+       share of the band R
    * - Cs, la to lb
      - nr_r w² over the oxide between TopMetal1 and TopMetal2, for two turns or more (Yue and
        Wong)
@@ -331,7 +467,35 @@ under the outer turns, cross over on TopMetal1 at the top, and pass 2 nr_r TopVi
 series. The process specification gives no temperature coefficient for TopVia2, so the vias
 take TopMetal2's 3800 ppm/K, the larger of the two, which errs towards a lossier tank when hot.
 
-The two test cells, from ``python3 -m zebwire.primitives.spiral values`` (2026-12-24):
+The model quotes two values of R. The DC value is the drawn one. The band value at 897.5 MHz
+takes the one-sided skin formula, which is an upper bound near t/δ of 1 (t/δ is 0.98 for
+TopMetal2 and 0.63 for TopMetal1 there). The series branch is a small ladder between them:
+
+- L1, then R1 at the DC value, then Rx beside Lx. At DC Lx shorts Rx, so the branch is R1.
+- Rx and Lx are chosen in closed form from the two values so that the section's corner is at
+  897.5 MHz, where it adds the band's excess R and an equal reactance. L1 is the formulas' L less
+  that reactance, so the branch's L at 897.5 MHz is the formulas' L.
+- R1, Rx and Lx carry tc1, so the section scales as a whole with temperature, and L1 carries
+  the small negative tc1 that takes back the reactance the section gains. The band R then rises
+  with tc1 as before, and L at 897.5 MHz is the same at every temperature.
+- A spiral whose excess R would take over half of L this way (Q under about 0.7) has its corner
+  moved below 897.5 MHz until L1 is half of L.
+
+Over 880 to 915 MHz the branch's R moves by ±0.65 % about the band value, and its L by ±0.17 %
+at 27 °C and ±0.25 % at 125 °C. Below the band L rises, to 8.5 % over the formulas' L at DC for
+the LNA's Ls and 4.5 % for its Ld. This stands in for the track's internal inductance at low
+frequency and overstates it.
+
+The global parameter spiral_dc, 0 in the model file, holds every spiral's R at its DC value at all
+frequencies when set to 1, with L at 897.5 MHz unchanged. It sets Lx to the section's band
+reactance over omega and Rx to a million times that reactance, so the section is an inductor.
+The tank is sharpest with the DC value, so the LNA's gain, ripple, greatest gain and P1dB must
+also hold with it. ``signoff sim`` with ``--at spiral_dc=1`` appends ``.param spiral_dc=1.0`` to
+the deck, after the model, and the later .param wins, and the LNA's rf and p1db benches print the
+setting of their run as spiral_r_dc. A deck that sets spiral_dc itself must do so after the
+model's include. NF and S11 are worst at the band value, which is the default.
+
+The two test cells, from ``python3 -m zebwire.primitives.spiral values``:
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +503,8 @@ The two test cells, from ``python3 -m zebwire.primitives.spiral values`` (2026-1
    * - cell
      - L (nH)
      - gap (%)
-     - R at 27 °C (ohm)
+     - R at DC, 27 °C (ohm)
+     - R at 897.5 MHz, 27 °C (ohm)
      - Q at 897.5 MHz
      - Cox (fF)
      - Rsub (ohm)
@@ -347,6 +512,7 @@ The two test cells, from ``python3 -m zebwire.primitives.spiral values`` (2026-1
    * - spiral_ls
      - 3.118
      - 0.52
+     - 3.37
      - 4.96
      - 3.5
      - 55.1
@@ -355,6 +521,7 @@ The two test cells, from ``python3 -m zebwire.primitives.spiral values`` (2026-1
    * - spiral_ld
      - 23.89
      - 0.51
+     - 20.0
      - 28.3
      - 4.8
      - 109.4
@@ -376,16 +543,21 @@ figure with a second method:
   miss in signoff/pending. Most of the gap is the 3 um thickness, which the formulas leave
   out; at 0.01 um the gaps are 2.3 and 2.0 %. The square rows of Mohan's tables, or either
   formula doubled or halved, land 21.9 % or more away.
-- R of spiral_ls by hand, from the ITF's sheet resistances and the drawn track lengths, within
-  2 %, and its rise from -40 to 125 °C against the process specification's coefficient.
+- R of spiral_ls and spiral_ld in ngspice by hand, from the ITF's sheet resistances and the
+  drawn track lengths, within 2 % at 1 kHz, at 897.5 MHz and at 897.5 MHz with spiral_dc = 1.
+  spiral_ls is 3.33 ohm at DC by hand (3.37 ohm in the model, whose track lengths run a little
+  longer than the drawn ones) and 4.96 ohm at 897.5 MHz.
+- R at DC and in the band by hand from the model's own track lengths within 0.1 % at 27 °C and
+  0.05 % at -40 and 125 °C, which holds the 27 °C at which R is written and the weighting of tc1,
+  and the vias' coefficient with either metal's the greater.
 - Cox against Magic's extraction of the same metal as plain wiring in ``signoff``'s pex, which
   found 53.26 fF in spiral_ls and 107.6 fF in spiral_ld (signoff 1.6c, 2026-12-24, with a
   device-only netlist named as extracted in a scratch copy of the project). The model gives
   55.1 and 109.4 fF.
 - The oxide between TopMetal1 and TopMetal2, 12.97 aF/um² from the ITF, against the process
   specification's CATOPMET2 of 13 aF/um².
-- The subcircuit in ngspice against the Python values, element by element at 27 and 125 °C, for
-  1, 2, 3 and 9 turns.
+- The subcircuit in ngspice against the Python values, element by element and as the series
+  branch's impedance at 1 MHz and 897.5 MHz, at 27 and 125 °C, for 1, 2, 3 and 9 turns.
 
 At the PCell's default geometry (w 2 um, s 2.1 um, d 15.48 um, one turn) the model gives 35.20 pH
 against the kit's declared lEstim of 33.303 pH, 5.7 % more, and 648.0 mohm at DC against its
@@ -396,8 +568,12 @@ The model leaves out some things:
 
 - R takes the ITF's typical sheet resistances at every corner, although the process
   specification spreads RSTM2 from 7.5 to 14.5 mOhm/sq. This is a row of signoff/pending.
-- The skin-effect term is fixed at 897.5 MHz, so R is right only near the band, and it takes
-  the metal's temperature coefficient without recomputing the skin depth.
+- Between DC and the band R follows the ladder's one section rather than the skin formula, and
+  the band value takes the metal's temperature coefficient without recomputing the skin depth.
+- L leaves out the two 31 um leads, which R counts. At the kit's default geometry the model gives
+  35.2 pH, and a filament sum of the drawn centre line with its leads gives 41.6 pH (the
+  segment self and mutual terms of tests/greenhouse.py along the open turn and both leads, 32 um
+  each to the pin's outer edge, 4.1 um apart). The closed turn alone sums to 26.8 pH.
 - The substrate is bulk silicon of RSBLK, without the epitaxial layer and without the
   substrate ring's distance.
 - L does not include the mutual inductance to other spirals or to the ring.
@@ -408,9 +584,10 @@ Spiral formula bench
 benches/spiral_formulas.py reads every inductor2 instance of the netlists it is given and
 prints formula_gap_pct, the greatest gap between the two formulas in percent of the larger, as
 the figure of the spiral_formulas row. A missing or unreadable netlist, a netlist without an
-inductor2 and an instance without all four parameters fail the run. On the schematics of
-spiral_ls and spiral_ld it prints 0.5206 %, and on one turn of w 4 um and d 240 um it prints
-19.54 %, over the 10 % row, as the plan's review foresaw.
+inductor2 and an instance without all four parameters fail the run, as do a w, s or d that is
+not above zero, an nr_r under 1, a number too large for a float and sizes for which the formulas
+give no number. On the schematics of spiral_ls and spiral_ld it prints 0.5206 %, and on one turn
+of w 4 um and d 240 um it prints 19.54 %, over the 10 % row, as the plan's review foresaw.
 
 ``signoff`` runs a bench only on a cell's extracted netlist, and it cannot take one for a lone
 spiral: its pex check wants at least half of the wiring capacitance that Magic finds, and Magic

@@ -63,6 +63,18 @@ def klayout(tmp_path):
     return lambda code, environment=None: run_klayout(code, tmp_path, environment)
 
 
+def built(name):
+    """The layout and record that `make` wrote for a test cell into build/gds."""
+    import klayout.db as db
+
+    gds, record = ROOT / "build" / "gds" / f"{name}.gds", ROOT / "build" / "gds" / f"{name}.json"
+    if not gds.is_file() or not record.is_file():
+        pytest.fail(f"{gds} or its record is missing: run make first")
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout, json.loads(record.read_text())
+
+
 def run_check(module, *args, pdk_root=None):
     """(exit status, printed lines, stderr) of `python3 -m zebwire.checks.MODULE ARGS`."""
     environment = dict(os.environ)

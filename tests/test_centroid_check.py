@@ -7,13 +7,12 @@ import pytest
 
 import klayout.db as db
 
-from conftest import ROOT, copy_kit, run_check
+from conftest import built, copy_kit, run_check
 from zebwire.checks import centroid
 from zebwire.checks.common import CANNOT_RUN
 from zebwire.tech import Tech
 
 CASES = Path(__file__).resolve().parent / "cases"
-BUILT = ROOT / "build" / "gds"
 
 CELL = "mirror_n"
 PITCH = 2.0            # column pitch, um
@@ -707,15 +706,6 @@ def test_capacitor_without_a_bottom_plate_fails(tech):
 
 
 # THE BUILT ARRAYS
-def built(name):
-    gds, record = BUILT / f"{name}.gds", BUILT / f"{name}.json"
-    if not gds.is_file() or not record.is_file():
-        pytest.fail(f"{gds} or its record is missing: run make first")
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout, json.loads(record.read_text())
-
-
 @pytest.mark.parametrize("name, first, second", [
     ("mirror_n", "M0", "M1"), ("mirror_p", "M0", "M1"), ("diffpair", "MA", "MB"), ("rppd_array", "RA", "RB"),
     ("cmim_array", "CA", "CB"),

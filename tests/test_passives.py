@@ -8,12 +8,11 @@ import pytest
 
 import klayout.db as db
 
-from conftest import ROOT
+from conftest import ROOT, built
 from test_mirror_pair_benches import clean, simulate
 from zebwire.checks import centroid, guardring
 from zebwire.tech import Tech
 
-BUILT = ROOT / "build" / "gds"
 EXTRACTED = ROOT / "build" / "extracted"
 BENCH = ROOT / "benches" / "passives.sp"
 TYPICAL = [("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ")]
@@ -29,15 +28,6 @@ def spice_number(text):
     match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([munpf]?)\s*", text)
     assert match, f"'{text}' is not a number with a SPICE suffix"
     return float(match[1]) * SPICE[match[2]]
-
-
-def built(name):
-    gds, record = BUILT / f"{name}.gds", BUILT / f"{name}.json"
-    if not gds.is_file() or not record.is_file():
-        pytest.fail(f"{gds} or its record is missing: run make first")
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout, json.loads(record.read_text())
 
 
 def drawn(layout, tech, name):

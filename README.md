@@ -9,6 +9,32 @@ Zebwire is a Python library on klayout.db that draws our SG13G2 RF layout primit
 
 `make check` needs the IHP kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen, ngspice and pdftotext on PATH, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off tool that the project needs. `.ci/run` installs make, patch, git and pdftotext (poppler-utils) with apt where they are missing, then the Python packages, and runs `make check`.
 
+Layout code that places kit PCells runs inside KLayout with `klayout -zz -r SCRIPT`, and KLAYOUT_PATH must be `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`, because only there does KLayout find the kit's SG13_dev PCell library. The Makefile sets it. The kit's PCell library writes files of fixed names into TMPDIR, so KLayout runs that start together need a TMPDIR each. The example below draws a 1:3 nmosHV mirror inside its ptap1 ring and writes mirror_in_ring.gds and its device record mirror_in_ring.json into the folder given as out:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r examples/mirror_in_ring.py -rd out=build/example
+
+```python
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from zebwire import pcell  # noqa: E402
+from zebwire.primitives.mirror import mirror  # noqa: E402
+from zebwire.primitives.ringed import ringed, write  # noqa: E402
+
+folder = globals().get("out", "build/example")    # -rd out=FOLDER
+
+layout = pcell.new_layout()
+array, built = mirror(layout, "mirror_in_ring_array", kind="nmosHV", w=4.0, l=2.0, ratio=(1, 3), rows=2,
+                      current_ma=0.2, nets={"in": "ref", "out": ["out"], "source": "vss", "body": "vss"})
+cell, record = ringed(layout, "mirror_in_ring", array, built, net="vss")
+gds, json_path = write(layout, cell, record, folder)
+print(f"mirror_in_ring: {gds} and {json_path}")
+```
+
+Lengths are floats in um everywhere in the library, and only `zebwire.pcell.place` takes the kit's strings such as `'2u'`. The signatures with their units are in the primitives' notes in doc/.
+
 Sign-off is `signoff run signoff/primitives.toml` and `signoff run signoff/lna.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and such a design is not signed off.
 
 ## What is built
@@ -35,9 +61,10 @@ The schematics of the test cells in schematic/ are SPICE typed by hand, with kit
 - `zebwire/tech.py` reads layers, rules, sheet resistances and current densities from the kit's own files.
 - `zebwire/pcell.py` places SG13_dev PCells inside `klayout -zz -r` and refuses undeclared parameters and the inputs for which the kit's PCells draw broken devices.
 - `zebwire/primitives/` holds the primitives, each a function that returns a cell and a record of its devices.
+- `zebwire/primitives/ringed.py` finishes an array of the mirror, pair or passives in one call. `ringed` puts it in its guard rings with the source rails and ties joined to them, pins its columns and returns the top cell with its record, and `write` puts the GDS and the record side by side.
 - `zebwire/primitives/spiral.py` also writes the spiral's lumped model, and `benches/spiral_formulas.py` prints the gap between its two inductance formulas.
 - `zebwire/checks/guardring.py` is our own check that a primitive that asks for a guard ring has a closed one, with contacts all along it.
-- `zebwire/checks/centroid.py` is our own check that every device of a common-centroid array has its centroid within one database unit of the array's centre.
+- `zebwire/checks/centroid.py` is our own check of a common-centroid array. It traces every unit's terminals through the drawing to the labelled pins, matches each unit to a device of the record by them, and fails where two devices' centroids lie more than one database unit apart.
 - `zebwire/checks/latchup.py` and `zebwire/checks/widemetal.py` measure LU.b and the wide-metal space rules of the kit's layout rules as written, on every cell that we build, because the kit's DRC deck is weaker than both.
 - benches/passives.sp prints the resistance and capacitance of the passive arrays.
 - benches/mirror.sp and benches/pair.sp print the mirrors' ratio error and the pair's offset for the mismatch rows of the primitives' table.

@@ -91,18 +91,19 @@ The LNA sits behind the board as the specification draws it: a 50 ohm source (`R
 | phase_error_deg | 180 minus the phase of v(outp)/v(outn) at 897.5 MHz, in degrees |
 | vin_ratio | \|v(rfin)/v(rfport)\| at 897.5 MHz |
 | centre_mhz | frequency of the eighth point, 897.5 |
+| spiral_r_dc | the run's spiral_dc: 0 with the spirals at their band R, the model's own, and 1 with their R held at its DC value |
 
 The reverse run follows `alterparam forward=0` and `reset`. The source is then silent and the output port, 1 V behind 100 ohm and a 1 F DC block across outp and outn, drives the block, so S12 is 2 sqrt(2) v(rfport)/v(port2, outn). In the forward run that port is open (1e15 ohm), so the gain sees the 1 pF loads alone, and neither run moves the operating point.
 
-`signoff run signoff/lna.toml` on the schematic (signoff 1.6c, 2026-12-24, build/signoff/lna/spec/rf), gain_min_db / ripple_db / s11_max_db:
+`signoff run signoff/lna.toml` on the schematic (signoff 1.6c, 2026-12-24, with the spiral model's DC ladder, build/signoff/lna/spec/rf), gain_min_db / ripple_db / s11_max_db:
 
 | corner | -40 °C | 27 °C | 125 °C |
 |---|---|---|---|
-| tt, typ | 23.24 / 0.65 / -19.74 | 21.76 / 0.52 / -21.24 | 19.33 / 0.35 / -17.76 |
-| ss, wcs | 22.67 / 0.80 / -16.53 | 21.16 / 0.70 / -17.23 | 18.72 / 0.57 / -16.90 |
-| ff, bcs | 23.69 / 0.53 / -23.87 | 22.22 / 0.37 / -20.39 | 19.78 / 0.19 / -16.47 |
+| tt, typ | 23.22 / 0.67 / -19.81 | 21.74 / 0.55 / -21.35 | 19.33 / 0.38 / -17.88 |
+| ss, wcs | 22.64 / 0.81 / -16.55 | 21.15 / 0.73 / -17.28 | 18.72 / 0.60 / -16.99 |
+| ff, bcs | 23.67 / 0.54 / -24.07 | 22.21 / 0.39 / -20.47 | 19.78 / 0.21 / -16.57 |
 
-S12 lies between -62.45 and -60.40 dB, under the -40 dB stretch row. The gain falls by about 3.9 dB from -40 to 125 °C at every process corner, through M1's mobility and the spirals' series resistance, and moves by about 1 dB from ss to ff. vin_ratio reads 2.31 to 2.80 over the nine points and 2.526 at tt 27 °C. imbalance_db reads 4.62 to 5.41 dB and phase_error_deg 4.23 to 6.32°.
+S12 lies between -62.49 and -60.43 dB, under the -40 dB stretch row. The gain falls by about 3.9 dB from -40 to 125 °C at every process corner, through M1's mobility and the spirals' series resistance, and moves by about 1 dB from ss to ff. vin_ratio reads 2.31 to 2.80 over the nine points and 2.526 at tt 27 °C. With the spirals at their DC R (`--at spiral_dc=1`) the gain is 0.6 to 1.2 dB higher, and the LNA design notes give those runs. imbalance_db reads 4.62 to 5.41 dB and phase_error_deg 4.23 to 6.32°.
 
 **Output balance.** The imbalance comes from the tail. XMt is 495 um wide and 1 um long so that it holds 2.64 mA at a tail node of 0.54 V (tt 27 °C), and its capacitance gives the common source a low impedance at 897.5 MHz. With XMt replaced by an ideal current source of the same 2.64 mA, in a scratch copy of the schematic, the rf bench at tt 27 °C reads 0.23 dB against 4.91 dB, with the gain 0.04 dB higher (run of 2026-12-24). The stretch row imbalance_mc (1 dB) is missed and listed in signoff/pending.
 
@@ -145,17 +146,17 @@ The script fails on a window that is not a whole number of periods within 1e-3 o
 
 The short form that signoff runs has -40 dBm as its reference and then -24, -22, -21, -20, -19, -18, -16 and -14 dBm, which bracket the compression point at every one of the nine points. One amplitude takes about 4 s of ngspice at tt 27 °C, and the nine powers 36 s with the operating point (CI run times). `python3 benches/p1db.py --long CORNER TEMP` runs the long form, every dBm from -40 to -10, and `--powers`, `--settle`, `--window` and `--steps` change the deck in a copy.
 
-`signoff run signoff/lna.toml` (2026-12-24, build/signoff/lna/spec/p1db), ip1db_dbm and the compression at -20 dBm:
+`signoff run signoff/lna.toml` (2026-12-24, with the spiral model's DC ladder, build/signoff/lna/spec/p1db), ip1db_dbm and the compression at -20 dBm:
 
 | corner | -40 °C | 27 °C | 125 °C |
 |---|---|---|---|
-| tt, typ | -19.74 dBm, 0.89 dB | -18.12 dBm, 0.49 dB | -15.97 dBm, 0.32 dB |
-| ss, wcs | -19.76 dBm, 0.90 dB | -18.14 dBm, 0.49 dB | -15.89 dBm, 0.30 dB |
-| ff, bcs | -19.65 dBm, 0.85 dB | -18.05 dBm, 0.49 dB | -16.17 dBm, 0.36 dB |
+| tt, typ | -19.70 dBm, 0.88 dB | -18.10 dBm, 0.49 dB | -15.96 dBm, 0.32 dB |
+| ss, wcs | -19.72 dBm, 0.88 dB | -18.11 dBm, 0.48 dB | -15.89 dBm, 0.30 dB |
+| ff, bcs | -19.62 dBm, 0.84 dB | -18.04 dBm, 0.49 dB | -16.15 dBm, 0.36 dB |
 
-The p1db row (-20 dBm) is met at every point, by 0.24 dB at worst (ss -40 °C). At every process corner the compression is greatest at -40 °C, where the gain is highest.
+The p1db row (-20 dBm) is met at every point, by 0.28 dB at worst (ss -40 °C). With the spirals at their DC R it is missed at -40 °C (LNA design notes, Spirals at their DC resistance). At every process corner the compression is greatest at -40 °C, where the gain is highest.
 
-**Settling and step.** At ff -40 °C and ss 125 °C we ran -40, -21, -20 and -19 dBm with 200 periods of settling at T/128 (2026-12-24, build/p1db_study/). Against it the short form reads:
+**Settling and step.** On the spiral model before its DC ladder, at ff -40 °C and ss 125 °C, we ran -40, -21, -20 and -19 dBm with 200 periods of settling at T/128 (2026-12-24, build/p1db_study/). Against it the short form reads:
 
 | corner | -21 dBm | -20 dBm | -19 dBm | ip1db_dbm |
 |---|---|---|---|---|

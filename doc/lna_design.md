@@ -203,61 +203,84 @@ schematic/lna.point.json holds point 15 of the second run of attempt 2. It has M
 
 ## RF figures on the schematic
 
-`signoff run signoff/lna.toml` on the schematic (signoff 1.6c, 2026-12-24) runs the rf, noise and p1db benches at the nine points, and op and rf for 40 mismatch samples at tt. The benches' notes give every point's figures. The worst of each row:
+`signoff run signoff/lna.toml` on the schematic (signoff 1.6c, 2026-12-24, with the spiral model's DC ladder and the replica's resistor from Ls's DC value) runs the rf, noise and p1db benches at the nine points, and op and rf for 40 mismatch samples at tt. The benches' notes give every point's figures. The worst of each row:
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
 | gain | at least 18 dB | 18.72 dB | ss 125 C |
-| ripple | at most 1 dB | 0.80 dB | ss -40 C |
-| s11 | at most -10 dB | -16.47 dB | ff 125 C |
+| ripple | at most 1 dB | 0.81 dB | ss -40 C |
+| s11 | at most -10 dB | -16.55 dB | ss -40 C |
 | nf | at most 3.5 dB | 3.70 dB, missed | ss 125 C |
-| p1db | at least -20 dBm | -19.76 dBm | ss -40 C |
-| supply_current | at most 6 mA | 5.68 mA | ff -40 C |
-| supply_current_mc | at most 6 mA | 5.33 mA | tt, 40 samples |
-| s12 (stretch) | at most -40 dB | -60.40 dB | ff -40 C |
+| p1db | at least -20 dBm | -19.72 dBm | ss -40 C |
+| supply_current | at most 6 mA | 5.67 mA | ff 125 C |
+| supply_current_mc | at most 6 mA | 5.34 mA | tt, 40 samples |
+| s12 (stretch) | at most -40 dB | -60.43 dB | ff -40 C |
 | nf_stretch (stretch) | at most 2.5 dB | 3.70 dB, missed | ss 125 C |
 | imbalance_mc (stretch) | at most 1 dB | 5.03 dB, missed | tt, 40 samples |
 | phase_error_mc (stretch) | at most 10° | 5.44° | tt, 40 samples |
 | bias_spread_mc (stretch) | at most 0.03 | 0.0093 | tt, 40 samples |
 
-The greatest gain is 24.2 dB at ff and -40 C (the search's figure over the band), over the 22.5 dB top of the plan's window, and P1dB still holds there by 0.35 dB. The nf row is met at ff and 125 C (3.46 dB) and at every point at -40 and 27 C. `make stability` gives a least mu of 1.0149 (ss 125 C, 10 GHz) over the nine points.
+The greatest gain is 24.2 dB at ff and -40 C (the search's figure over the band), over the 22.5 dB top of the plan's window, and P1dB still holds there by 0.38 dB (-19.62 dBm) at the band R. With the spirals at their DC R it does not (Spirals at their DC resistance). The nf row is met at ff and 125 C (3.44 dB) and at every point at -40 and 27 C. `make stability` gives a least mu of 1.0149 (ss 125 C, 10 GHz) over the nine points.
 
 The imbalance of 4.6 to 5.4 dB at the nine points comes from the tail device's capacitance at the pair's common source. An ideal tail current in its place gives 0.23 dB (the benches' notes, rf.sp). A tail with less capacitance needs more headroom than the 0.54 V that the tail node has at tt 27 C, and that change is left for a later attempt on the stretch row.
 
+## Spirals at their DC resistance
+
+The inductor2 model gives each spiral its drawn DC resistance at DC and the one-sided skin-effect value at 897.5 MHz, through a one-section ladder (the primitives' notes, Spiral model). The skin formula is an upper bound near t/δ of 1, so the silicon's band R may lie nearer the DC value, where the tank is sharpest. Gain, ripple, the greatest gain and P1dB must hold there too (DR22, DR27). The model's global parameter spiral_dc = 1 holds both spirals' R at the DC value, 3.80 against 5.63 Ohm for Ls and 34.0 against 50.3 Ohm for Ld at 27 C.
+
+The runs are `signoff sim signoff/lna.toml rf p1db --schematic --samples 0 --at spiral_dc=0` and `--at spiral_dc=1` at the nine points (2026-12-24). Gain, ripple and S11 are the worst over the band, and P1dB is ip1db_dbm:
+
+| corner | band R: gain / ripple / S11 / P1dB | DC R: gain / ripple / S11 / P1dB |
+|---|---|---|
+| tt -40 C | 23.22 / 0.67 / -19.81 / -19.70 | 23.82 / 0.79 / -17.28 / -20.29, missed |
+| tt 27 C | 21.74 / 0.55 / -21.35 / -18.10 | 22.56 / 0.70 / -17.90 / -18.85 |
+| tt 125 C | 19.33 / 0.38 / -17.88 / -15.96 | 20.46 / 0.58 / -17.08 / -17.02 |
+| ss -40 C | 22.64 / 0.81 / -16.55 / -19.72 | 23.23 / 0.93 / -14.77 / -20.33, missed |
+| ss 27 C | 21.15 / 0.73 / -17.28 / -18.11 | 21.95 / 0.88 / -15.02 / -18.88 |
+| ss 125 C | 18.72 / 0.60 / -16.99 / -15.89 | 19.81 / 0.80 / -14.59 / -16.96 |
+| ff -40 C | 23.67 / 0.54 / -24.07 / -19.62 | 24.27 / 0.67 / -20.37 / -20.18, missed |
+| ff 27 C | 22.21 / 0.39 / -20.47 / -18.04 | 23.04 / 0.55 / -22.09 / -18.78 |
+| ff 125 C | 19.78 / 0.21 / -16.57 / -16.15 | 20.94 / 0.38 / -17.55 / -17.12 |
+
+At the DC value the gain rises by 0.6 dB at -40 C and by 1.1 dB at 125 C, where the metals' resistance is highest. Gain (19.81 dB least), ripple (0.93 dB at most) and S11 (-14.59 dB at most) still meet their rows, and the greatest gain is 24.27 dB at ff -40 C. P1dB misses the -20 dBm row at all three corners at -40 C, by 0.33 dB at worst (ss). The miss is listed in signoff/pending (zebwire:lna:p1db-at-dc-r). The sizing search holds P1dB at the band R only, and the chosen point has 0.28 dB of room there, which the DC case uses up.
+
+The bias replica's source resistor stands for Ls's DC resistance scaled by the replica's ratio (24). Until these runs it was sized from Ls's band value, 5.63 against 3.80 Ohm, which the old model also gave at DC. With the DC value in the model, that put the replica's source 1.8 Ohm times M1's current (about 4 mV) above M1's own, and `signoff run signoff/lna.toml` read 5.76 mA of supply current at ff -40 C. The DC value now sizes it (91.1 Ohm of rppd, 4 um wide and 1.135 um long, because at 2 um it would be shorter than the kit's least rppd length of 0.5 um), and the figures in this note are of that schematic.
+
 ## Operating point at the nine points
 
-`signoff run signoff/lna.toml` (signoff 1.6c, 2026-12-24) holds the schematic to the supply rows until the layout exists. Supply current in mA:
+`signoff run signoff/lna.toml` on the schematic (signoff 1.6c, 2026-12-24, with the spiral model's DC ladder and the replica's resistor from Ls's DC value) holds the schematic to the supply rows until the layout exists. Supply current in mA:
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt, typ | 5.278 | 5.192 | 5.170 |
-| ss, wcs | 4.946 | 4.849 | 4.787 |
-| ff, bcs | 5.678 | 5.609 | 5.643 |
+| tt, typ | 5.257 | 5.194 | 5.194 |
+| ss, wcs | 4.923 | 4.847 | 4.806 |
+| ff, bcs | 5.659 | 5.616 | 5.675 |
 
-The worst is 5.68 mA at ff and -40 C, under the 5.8 mA of the plan's budget and the 6 mA row. Over 40 mismatch samples at tt (supply_current_mc) the supply current runs from 5.04 to 5.33 mA. At tt and 27 C, M1 takes 2.24 mA and the tail 2.64 mA (the sizing table and an op run at tt 27 C), which leaves 0.31 mA for the reference, its outputs, the replica and the divider.
+The worst is 5.67 mA at ff and 125 C, under the 5.8 mA of the plan's budget and the 6 mA row. Over 40 mismatch samples at tt (supply_current_mc) the supply current runs from 5.04 to 5.34 mA. At tt and 27 C, M1 takes 2.24 mA and the tail 2.64 mA (the sizing table and an op run at tt 27 C), which leaves 0.31 mA for the reference, its outputs, the replica and the divider.
 
 ## Crossings
 
-`python3 -m zebwire.sizing.crossings` runs the op, rf and noise benches once outside CI at the crossings (2026-12-24, build/sizing/crossings/). Supply current is held to the 5.8 mA budget here, the other figures to their rows:
+`python3 -m zebwire.sizing.crossings` runs the op, rf and noise benches once outside CI at the crossings (2026-12-24, with the spiral model's DC ladder and the replica's resistor from Ls's DC value, build/sizing/crossings/). Supply current is held to the 5.8 mA budget here, the other figures to their rows:
 
 | process | passives | temperature | vdd | supply (mA) | gain (dB) | ripple (dB) | S11 (dB) | NF (dB) |
 |---|---|---|---|---|---|---|---|---|
-| ss | wcs | -40 C | 3.0 V | 4.867 | 22.58 | 0.84 | -16.40 | 1.54 |
-| ff | bcs | 125 C | 3.0 V | 5.552 | 19.64 | 0.21 | -16.60 | 3.47 |
-| ss | bcs | -40 C | 3.3 V | 6.267 | 23.68 | 0.49 | -22.45 | 1.41 |
-| ss | bcs | 27 C | 3.3 V | 6.188 | 22.23 | 0.32 | -19.08 | 2.08 |
-| ss | bcs | 125 C | 3.3 V | 6.196 | 19.85 | 0.13 | -15.85 | 3.35 |
-| ff | wcs | -40 C | 3.3 V | 4.468 | 22.53 | 0.85 | -15.34 | 1.57 |
-| ff | wcs | 27 C | 3.3 V | 4.374 | 20.97 | 0.78 | -15.68 | 2.35 |
-| ff | wcs | 125 C | 3.3 V | 4.316 | 18.42 | 0.69 | -15.08 | 3.86 |
-| ff | bcs | 125 C | 3.3 V | 5.643 | 19.78 | 0.19 | -16.47 | 3.46 |
+| ss | wcs | -40 C | 3.0 V | 4.843 | 22.55 | 0.85 | -16.42 | 1.55 |
+| ff | bcs | 125 C | 3.0 V | 5.583 | 19.66 | 0.24 | -16.70 | 3.45 |
+| ss | bcs | -40 C | 3.3 V | 6.246 | 23.66 | 0.50 | -22.50 | 1.41 |
+| ss | bcs | 27 C | 3.3 V | 6.196 | 22.22 | 0.34 | -19.13 | 2.08 |
+| ss | bcs | 125 C | 3.3 V | 6.231 | 19.86 | 0.16 | -15.93 | 3.33 |
+| ff | wcs | -40 C | 3.3 V | 4.447 | 22.50 | 0.87 | -15.35 | 1.58 |
+| ff | wcs | 27 C | 3.3 V | 4.373 | 20.96 | 0.80 | -15.72 | 2.36 |
+| ff | wcs | 125 C | 3.3 V | 4.332 | 18.42 | 0.72 | -15.16 | 3.86 |
+| ff | bcs | 125 C | 3.3 V | 5.675 | 19.78 | 0.21 | -16.57 | 3.44 |
 
-Gain, ripple and S11 hold at every crossing. ss with bcs resistors draws 6.19 to 6.27 mA, over the 5.8 mA budget and over the 6 mA row. There the slow devices' higher Vgs and the low resistors both raise the CTAT current, and the PTAT current rises with the low resistors too. ff with wcs at 125 C gives 3.86 dB of NF, the worst of any case, because the high resistors lower every bias current. Both are listed misses (signoff/pending, zebwire:crossings): a reference whose process terms cancel better is needed, as the plan foresaw.
+Gain, ripple and S11 hold at every crossing. ss with bcs resistors draws 6.20 to 6.25 mA, over the 5.8 mA budget and over the 6 mA row. There the slow devices' higher Vgs and the low resistors both raise the CTAT current, and the PTAT current rises with the low resistors too. ff with wcs at 125 C gives 3.86 dB of NF, the worst of any case, because the high resistors lower every bias current. Both are listed misses (signoff/pending, zebwire:crossings): a reference whose process terms cancel better is needed, as the plan foresaw.
 
 ## What is not met
 
 - nf: 3.70 dB at ss and 125 C and 3.54 dB at tt and 125 C on the schematic, after three recorded attempts (above). The row is pending as out of reach with its best figure.
-- The Cex window is empty at the chosen current (1.02 pF needed, 0.55 pF allowed); the p1db bench stands in for the lower bound, and P1dB holds by 0.24 dB at worst.
+- The Cex window is empty at the chosen current (1.02 pF needed, 0.55 pF allowed); the p1db bench stands in for the lower bound, and P1dB holds by 0.28 dB at worst.
+- P1dB misses the row at -40 C with both spirals at their DC resistance, -20.33 dBm at worst (ss), while gain, ripple and S11 hold there (Spirals at their DC resistance).
 - The output imbalance (stretch row imbalance_mc) is 4.8 to 5.0 dB over the mismatch samples, set by the tail's capacitance.
-- The supply current at the ss with bcs crossing is 6.27 mA at worst, over both the budget and the row, and NF at the ff with wcs crossing at 125 C is 3.86 dB.
+- The supply current at the ss with bcs crossing is 6.25 mA at worst, over both the budget and the row, and NF at the ff with wcs crossing at 125 C is 3.86 dB.
 - The startup bench runs M1, M2 and the replica on the quasi-static model.
