@@ -3,7 +3,10 @@ CI run times
 
 We keep the CI table from measured times only. Each figure below is from one run of
 ``.ci/run`` on a fresh clone with an empty HOME and ``CI=true`` on this 8-core machine. The
-pip and apt steps found everything installed. The newest column is from commit 22999e9 on
+pip and apt steps found everything installed. The newest column is from commit 0022374 on
+2026-12-24, with the centroid check that traces the drawing, the spiral model's DC ladder, the
+library call with its example, 11 cells and six faults in the primitives' sign-off, nothing else
+of ours on the machine. The next column is from commit 22999e9 on
 2026-12-24, with the LNA's rf, noise, p1db and stability benches, its 40 mismatch samples of op
 and rf, and the three half-width faults, in a clone with the shared folder beside it. The next
 column is from commit 6987f54 on
@@ -17,13 +20,15 @@ commit 2444da9 on 2026-12-24, once with all cores and once pinned to two cores w
    :header-rows: 1
 
    * - step
+     - 0022374, 8 cores (s)
      - 22999e9, 8 cores (s)
      - 6987f54, 8 cores (s)
      - dff0bce, 8 cores (s)
      - 2444da9, 8 cores (s)
      - 2444da9, 2 cores (s)
-   * - unit tests (1038 at 22999e9, 845 at 6987f54, 668 at dff0bce and 418 at 2444da9, and 2
-       listed misses)
+   * - unit tests (1568 at 0022374, 1038 at 22999e9, 845 at 6987f54, 668 at dff0bce and 418 at
+       2444da9, and 2 listed misses)
+     - 292
      - 76
      - 124
      - 56
@@ -31,6 +36,7 @@ commit 2444da9 on 2026-12-24, once with all cores and once pinned to two cores w
      - 41
    * - ``signoff run signoff/primitives.toml``, nine cells and four faults at dff0bce and
        6987f54, six cells and three faults at 2444da9
+     - 73
      - 31
      - 75
      - 34
@@ -39,6 +45,7 @@ commit 2444da9 on 2026-12-24, once with all cores and once pinned to two cores w
    * - ``signoff run signoff/lna.toml``, the schematic's op, tempco and spiral benches with 40
        mismatch samples and two start-up faults at 6987f54, with rf, noise and p1db at
        22999e9, 40 samples of op and rf and five faults, no schematic before
+     - 294
      - 108
      - 77
      - 1
@@ -47,17 +54,25 @@ commit 2444da9 on 2026-12-24, once with all cores and once pinned to two cores w
    * - ``make all`` and ``make check``, with the layouts, the spiral model, the LNA schematic,
        our guard-ring and centroid checks, at 6987f54 our start-up bench, and at 22999e9
        our stability bench as well
+     - 752
      - 252
      - 337
      - 116
      - 88
      - 113
    * - whole ``.ci/run``
+     - 755
      - 254
      - not timed apart from the make steps
      - 118
      - 89
      - 114
+
+At 0022374 the unit tests took 292 s, with 530 more of them, most of them the centroid check's
+drawn cases, the spiral model's ngspice runs and the library example's KLayout runs. The LNA's
+sign-off took 294 s against 108 s at 22999e9 with the same benches, samples and faults. Its spec
+step alone took 293 s. The spiral model now has two more elements in each spiral, and we have not
+measured how much of the rise they make. The whole run stays well inside the 60 minutes.
 
 At 22999e9 the unit tests took 76 s against 124 s at 6987f54 with 193 more of them, and the
 LNA's sign-off 108 s with three more benches, more samples and three more faults. Nothing else
