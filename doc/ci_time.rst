@@ -5,8 +5,8 @@ We keep the CI table from measured times only. Each figure below is from one run
 ``.ci/run`` on a fresh clone with an empty HOME and ``CI=true`` on this 8-core machine. The
 pip and apt steps found everything installed. The newest column is from commit 0022374 on
 2026-12-24, with the centroid check that traces the drawing, the spiral model's DC ladder, the
-library call with its example, 11 cells and six faults in the primitives' sign-off, nothing else
-of ours on the machine. The next column is from commit 22999e9 on
+library call with its example, and 11 cells and six faults in the primitives' sign-off. Nothing
+else of ours ran on the machine during that run. The second column is from commit 22999e9 on
 2026-12-24, with the LNA's rf, noise, p1db and stability benches, its 40 mismatch samples of op
 and rf, and the three half-width faults, in a clone with the shared folder beside it. The next
 column is from commit 6987f54 on
@@ -68,10 +68,10 @@ commit 2444da9 on 2026-12-24, once with all cores and once pinned to two cores w
      - 89
      - 114
 
-At 0022374 the unit tests took 292 s, with 530 more of them, most of them the centroid check's
-drawn cases, the spiral model's ngspice runs and the library example's KLayout runs. The LNA's
-sign-off took 294 s against 108 s at 22999e9 with the same benches, samples and faults. Its spec
-step alone took 293 s. The spiral model now has two more elements in each spiral, and we have not
+At 0022374 the unit tests took 292 s, with 530 more of them. The new ones include the centroid
+check's drawn cases, the spiral model's ngspice runs and the library example's KLayout runs, and
+we have not timed them file by file. The LNA's sign-off took 294 s against 108 s at 22999e9 with
+the same benches, samples and faults, and its spec step took 232 s of that. The spiral model now has two more elements in each spiral, and we have not
 measured how much of the rise they make. The whole run stays well inside the 60 minutes.
 
 At 22999e9 the unit tests took 76 s against 124 s at 6987f54 with 193 more of them, and the
