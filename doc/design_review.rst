@@ -11,7 +11,8 @@ at the fixes, and DR17 from its section Found by probe after the review. DR18 an
 the issue "Cases from a second review of the plan", which read the plan against the
 specification without simulation. DR20 to DR23 come from the review's section Found at the review
 of the first primitives, and DR24 to DR28 from its section Review of the changes for DR20 to
-DR23. The figures are the review's hand and probe values, kept where a test needs them.
+DR23. DOC1 comes from an issue on the LNA design notes. The figures are the review's hand and
+probe values, kept where a test needs them.
 
 DR10 and DR18 are covered by tests of the spiral model, and DR11 by the tests of the centroid
 check and its planted fault. The rows that the LNA's sizing, schematic, bias chain and RF benches
@@ -389,6 +390,12 @@ every other row names the issue that will build its test or run.
        (centroid_row_device_without_unit.json), and so does a unit whose drain reaches no
        expected device (test_unit_whose_drain_reaches_no_expected_device_fails) and a unit
        whose source reaches its drain net.
+   * - DOC1
+     - The notes implied the schematic's fingers equal the extracted ones (pre_layout 1 against
+       0) and the stated Lg holds with a pad on rfin.
+     - minor
+     - Both corrected in the LNA design notes.
+     - No test: a document change.
 
 Not covered by the review
 -------------------------

@@ -140,7 +140,10 @@ def capacitor(name, a, b, capacitance):
 
 
 def fingers(name, count, drain, gate, source, width, rf=True, single=False):
-    """A transistor written finger by finger, as signoff extracts an rfnmosHV, or as one instance."""
+    """A transistor written finger by finger in the form that signoff extracts an rfnmosHV, or as one instance.
+
+    The LNA design notes (Circuit, Gain stage) say how the fingers' model setting differs from the extraction's.
+    """
     mode = " rfmode=1" if rf else ""
     if single:
         return [f"X{name} {drain} {gate} {source} vss sg13_hv_nmos w={um(width * count)} l={um(LENGTH)} ng={count}{mode}"]
